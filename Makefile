@@ -1,0 +1,43 @@
+CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SEQ_DIR   := build/seq
+NET_DIR   := build/xschem
+LEAVES    := balun gilbert loads lo_buffer bias follower
+
+.PHONY: all seq schematics test check conversion clean
+
+all: seq schematics
+
+# sequencer as kit cells
+seq: $(SEQ_DIR)/gibmix_seq.spice
+
+$(SEQ_DIR)/gibmix_seq.json: rtl/gibmix_seq.sv scripts/synth_seq.tcl $(CELLS_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	mkdir -p $(SEQ_DIR)
+	TMPDIR=/tmp yosys -q -l $(SEQ_DIR)/synth.log -c scripts/synth_seq.tcl
+
+$(SEQ_DIR)/gibmix_seq.spice: $(SEQ_DIR)/gibmix_seq.json scripts/seq_netlist.py $(CELLS_LIB)/spice/sky130_fd_sc_hd.spice
+	python3 scripts/seq_netlist.py $< $@
+
+# leaf cell netlists
+schematics: $(LEAVES:%=$(NET_DIR)/%.spice)
+
+# several xschem runs may start together, so each keeps its undo in memory
+$(NET_DIR)/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p $(NET_DIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(NET_DIR) -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+# measurement tests
+test:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+# main job: conversion gain at the typical corner
+conversion: all
+	signoff sim signoff/gibmix.toml conversion --corner tt
+
+# everything CI runs
+check: all test
+	signoff run signoff/gibmix.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete failing cases through
+it. Each finding below is tied to the testbench or run that covers it in this
+project. Status is one of covered (the run exists and is part of
+``signoff run``), open (the run exists and its figure is not met, see
+``signoff/pending``) or not built (the part it guards does not exist yet).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+     - Status
+   * - R1
+     - The CG gate hung on a mirror diode of about 1 kohm with no RF ground,
+       so the gate followed the source and S11 fell to -4 to -7 dB.
+     - blocks s11
+     - A 3.6 pF MIM from the CG gate to VSS inside the balun. The s11 bench
+       prints ``cg_gate_ratio``, held below 0.05 by the own row
+       ``cg_gate_grounded`` at every corner. The planted fault
+       ``cg_mim_to_rf`` returns that MIM to RF and must fail ``s11``.
+     - covered
+   * - R2
+     - Each Gilbert load drop carries the 10 MHz IF, so a settling read on
+       one load never settles.
+     - blocks wake
+     - The wakeup bench reads the Gilbert current as VDD less the mean of
+       OUTP and OUTN. The comparison with RF off is not run yet.
+     - covered in part
+   * - R3
+     - Reading the follower tails through the BB common mode lets a tail 9
+       to 18% off pass.
+     - wrong measurement
+     - A VDD_BB pin for the follower drains. The wakeup bench prints
+       ``settle_tail_follower_ns`` from the VDD_BB source current. The
+       comparison with the tail device currents is not run yet.
+     - covered in part
+   * - R4
+     - 40 ns bias RCs settle the RF pair past 500 ns at ss_cold.
+     - blocks wake
+     - Bias and coupling RCs of 10 ns or less at tt. The wakeup bench prints
+       each settle time, and the own row ``settle_target`` holds the last
+       one to 350 ns at every corner.
+     - covered
+   * - R5
+     - With every current fixed, ss_hot and ff_hot fall under 10 dB from a
+       15 dB typical.
+     - risks gain
+     - At least 17 dB at tt on the schematic. The conversion bench runs at
+       all four corners. The extracted rerun waits for the drawn core.
+     - covered on the schematic
+   * - R6
+     - A CML tail that starts at EN_LO steps the quad gate common mode.
+     - risks wake
+     - The tail flows through a narrow dummy pair on the same loads until
+       EN_LO, with a slowed hand-over. The wakeup bench prints
+       ``quad_step_mv``, held to 10 mV by the own row ``lo_start_step``.
+       The RF pair drain margin above Vdsat is not printed yet.
+     - covered in part
+   * - R7
+     - The CPU budget did not add up.
+     - risks CI time
+     - Each bench sets ``minutes`` to twice its budget. CPU times at tt are
+       in the README.
+     - covered
+   * - R8
+     - Coil series loss and a DC-coupled source moved the CG bias.
+     - minor
+     - The coil loss is a parallel resistance, and every bench source is
+       DC-blocked.
+     - covered
+   * - R9
+     - At ss_cold the follower tail loses headroom at the trough of a
+       0.18 V swing.
+     - minor
+     - BB common mode at least 0.42 V at ss_cold (LVT followers). The
+       compression bench runs at ss_cold. The common mode is 0.41 V on the
+       schematic there (``doc/failures.rst``).
+     - open
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 36 18
+
+   * - Case
+     - Failing case
+     - Rule, and the test or run that covers it
+     - Status
+   * - 1
+     - Balun, gilbert and loads drawn as separate cells and joined by ideal
+       nodes leave every wire between them, and any short or coupling there,
+       out of every extracted run.
+     - The core is drawn as one cell that places and routes balun, gilbert
+       and loads, with the LO entry to the quad. DRC, LVS and the extracted
+       gain, S11 and offset reruns apply to that cell. Listed in
+       ``signoff/pending`` as ``core_layout``.
+     - not built
+   * - 2
+     - READY comes from a fixed count, so a slow bias at ss_cold can settle
+       after READY while the wake row still passes.
+     - The wakeup measurement gives no ``wake_ns`` when any tail current or
+       the output common mode settles after READY, tested in both orders in
+       ``tests/test_wake.py``. The own rows ``settled_before_ready`` and
+       ``settle_target`` hold the margin to zero or more and the settling to
+       350 ns.
+     - covered
