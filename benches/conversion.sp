@@ -30,6 +30,12 @@ Cbbn bbn 0 2p
 .tran 10p 130n 0 10p
 
 .control
+
+* CG current, which flows to VSS through the coil alone
+op
+let cg = 1000*@l.xdut.lcoil[i]
+echo "cg_ma = $&cg"
+
 run
 
 * IF amplitude over one 10 MHz period

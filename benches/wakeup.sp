@@ -59,7 +59,9 @@ let tail_gilbert = v(vdd)-(v(xdut.xcore.outp)+v(xdut.xcore.outn))/2
 let tail_cg = v(vdd)-v(xdut.xcore.xbalun.d_cg)
 let tail_cs = v(vdd)-v(xdut.xcore.xbalun.d_cs)
 let tail_lo = 2*v(vdd)-v(xdut.xcore.xlo.c_p)-v(xdut.xcore.xlo.c_n)
-let tail_follower = -i(vbb)
+* the charging current of the two 2 pF loads is taken out of the VDD_BB
+* current, which otherwise reads the follower tails settled 19 ns early at tt
+let tail_follower = -i(vbb)-4p*deriv((v(bbp)+v(bbn))/2)
 let out_cm = (v(bbp)+v(bbn))/2
 let quad_cm = (v(xdut.xcore.loqp)+v(xdut.xcore.loqn))/2
 set wr_singlescale

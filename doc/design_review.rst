@@ -33,16 +33,21 @@ Findings on the plan
        one load never settles.
      - blocks wake
      - The wakeup bench reads the Gilbert current as VDD less the mean of
-       OUTP and OUTN. The comparison with RF off is not run yet.
-     - covered in part
+       OUTP and OUTN. Run once outside CI at tt with the RF source off:
+       ``wake_ns`` 405.65 ns with RF on and off, last settling 187.75 ns and
+       187.35 ns.
+     - covered
    * - R3
      - Reading the follower tails through the BB common mode lets a tail 9
        to 18% off pass.
      - wrong measurement
      - A VDD_BB pin for the follower drains. The wakeup bench prints
-       ``settle_tail_follower_ns`` from the VDD_BB source current. The
-       comparison with the tail device currents is not run yet.
-     - covered in part
+       ``settle_tail_follower_ns`` from the VDD_BB source current less the
+       charging current of the 2 pF loads. Run once outside CI at tt on the
+       schematic with the tail device currents saved: the VDD_BB reading
+       settled 19 ns before the devices until the load current was taken
+       out, and 0.4 ns before them after (one LO period).
+     - covered
    * - R4
      - 40 ns bias RCs settle the RF pair past 500 ns at ss_cold.
      - blocks wake
@@ -75,7 +80,9 @@ Findings on the plan
      - Coil series loss and a DC-coupled source moved the CG bias.
      - minor
      - The coil loss is a parallel resistance, and every bench source is
-       DC-blocked.
+       DC-blocked. The conversion bench prints the CG current from the coil
+       current at its operating point, held within 2% of 1.5 mA at tt by the
+       own row ``cg_bias``.
      - covered
    * - R9
      - At ss_cold the follower tail loses headroom at the trough of a

@@ -39,6 +39,15 @@ With a 2.2 pF MIM the CG gate still moved 6% of the input voltage, against the
 that ratio. The MIM is now 3.6 pF (ratio 0.037 at tt, own row
 ``cg_gate_grounded``).
 
+CG current 4% high
+------------------
+
+The CG current read from the coil at the operating point of the conversion
+bench was 1.56 mA against its 1.5 mA design value (own row ``cg_bias``, 2%).
+The CG drain sits at 1.64 V and its VB_CG diode at 0.76 V, and at L 0.15 the
+output conductance makes up the difference. The VB_CG and VB_CS diodes were
+widened from 13 um to 13.5 um (1.515 mA at tt).
+
 Gain read as 49 dB
 ------------------
 
@@ -82,6 +91,15 @@ The fast fall of the dummy gates dropped the tail drain in about 100 ps, which
 coupled through the tail Cgd into VB_LO. The dummy gates are now driven through
 30 kohm and 0.4 pF, so the hand-over takes about 10 ns, and the step reads
 6.4 mV at tt (own row ``lo_start_step``).
+
+Follower tails read early
+-------------------------
+
+A run at tt with the follower tail device currents saved showed the VDD_BB
+current settling at 134 ns and the tail devices at 153 ns. The VDD_BB current
+also charges the 2 pF loads while the BB common mode is still falling. The
+bench now takes 2 x 2 pF times the slope of the BB common mode out of it,
+which gave 152.7 ns from the same record.
 
 Clock edge with a time step too small
 -------------------------------------

@@ -288,7 +288,7 @@ T {100 uA into the replica gate diode} 3680 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=MDCG
 L=0.15
-W=13
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -312,7 +312,7 @@ T {ratio 1:15 to the 1.5 mA CG device, sized at its Vds} 180 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 -500 0 0 {name=MDCS
 L=0.15
-W=13
+W=13.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
