@@ -61,7 +61,8 @@ let tail_cs = v(vdd)-v(xdut.xcore.xbalun.d_cs)
 let tail_lo = 2*v(vdd)-v(xdut.xcore.xlo.c_p)-v(xdut.xcore.xlo.c_n)
 * the charging current of the two 2 pF loads is taken out of the VDD_BB
 * current, which otherwise reads the follower tails settled 19 ns early at tt
-let tail_follower = -i(vbb)-4p*deriv((v(bbp)+v(bbn))/2)
+* (deriv of a parenthesised sum returns zero in ngspice, so each node has its own)
+let tail_follower = -i(vbb)-2p*(deriv(v(bbp))+deriv(v(bbn)))
 let out_cm = (v(bbp)+v(bbn))/2
 let quad_cm = (v(xdut.xcore.loqp)+v(xdut.xcore.loqn))/2
 set wr_singlescale

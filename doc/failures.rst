@@ -95,11 +95,18 @@ coupled through the tail Cgd into VB_LO. The dummy gates are now driven through
 Follower tails read early
 -------------------------
 
-A run at tt with the follower tail device currents saved showed the VDD_BB
-current settling at 134 ns and the tail devices at 153 ns. The VDD_BB current
-also charges the 2 pF loads while the BB common mode is still falling. The
-bench now takes 2 x 2 pF times the slope of the BB common mode out of it,
-which gave 152.7 ns from the same record.
+A wakeup run at tt with the RF source off and the follower tail device
+currents saved (``--schematic``, outside CI) showed the VDD_BB current within
+2% of final at 134.3 ns and the tail devices at 153.1 ns, 19 ns apart, where
+the design review asks for one LO period. The VDD_BB current also charges the
+2 pF loads while the BB common mode is still falling.
+
+Attempt 1 took 4 pF times the slope of the BB common mode out of the VDD_BB
+current, written as ``deriv`` of the parenthesised mean of BB_P and BB_N. The
+reading did not move, because ngspice 45 returns zero for ``deriv`` of such an
+expression. Attempt 2 takes 2 pF times the ``deriv`` of each node. From the
+same kind of run the VDD_BB reading settles at 152.65 ns and the tail devices
+at 153.06 ns, within one LO period, and the two traces agree within 0.05%.
 
 Clock edge with a time step too small
 -------------------------------------

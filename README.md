@@ -31,27 +31,28 @@ mean plus 3 sigma of 30 fixed-seed mismatch samples at each of its corners.
 
 | Row | Limit | At tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain after wake-up, whole macro, tt | at least 10 | 18.32 | 18.32 | dB | tt | met on the schematic |
-| Conversion gain after wake-up, whole macro | at least 10 | 18.32 | 14.24 | dB | ss_hot | met on the schematic |
-| Conversion gain, core | at least 10 | 18.32 | 14.24 | dB | ss_hot | met on the schematic |
-| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.1 | -17.0 | dB | ff_hot | met on the schematic |
-| Gain at -20 dBm less small-signal gain | -1 to 1 | -0.18 | -0.27 | dB | ss_cold | met on the schematic |
+| Conversion gain after wake-up, whole macro, tt | at least 10 | 18.24 | 18.24 | dB | tt | met on the schematic |
+| Conversion gain after wake-up, whole macro | at least 10 | 18.24 | 14.14 | dB | ss_hot | met on the schematic |
+| Conversion gain, core | at least 10 | 18.24 | 14.14 | dB | ss_hot | met on the schematic |
+| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.9 | -17.5 | dB | ff_hot | met on the schematic |
+| Gain at -20 dBm less small-signal gain | -1 to 1 | -0.18 | -0.26 | dB | ss_cold | met on the schematic |
 | Baseband offset, mean and 3 sigma | -40 to 40 | 29.8 | 30.4 | mV | ss_cold | met on the schematic |
 | Wake-up, release to READY and settling | at most 500 | 405.7 | 405.9 | ns | ss_cold | met on the schematic |
 | Power-down supply current | at most 5 | | 0.40 | uA | ff_hot | met on the schematic |
-| Active supply current | at most 16 | 12.5 | 12.5 | mA | tt | met on the schematic |
+| Active supply current | at most 16 | 12.4 | 12.4 | mA | tt | met on the schematic |
 | Model against transistors | -1 to 1 | | | dB | | not built |
 | Sequencer bench failures, reset unknowns | 0 | | | | | not built |
 | Sequencer flow violations, slack | 0, at least 0 | | | | | not built |
 | IIP3 on the model (stretch) | at least -8 | | | dBm | | not built |
-| DSB noise figure, estimate from .noise (stretch) | at most 14 | 8.2 | 10.6 | dB | ss_hot | met on the schematic |
+| DSB noise figure, estimate from .noise (stretch) | at most 14 | 8.3 | 10.7 | dB | ss_hot | met on the schematic |
 
 The S11 figure at tt comes from `signoff sim signoff/gibmix.toml s11 --corner tt`
 on the same netlists, and the power-down current is bound at ff_hot only.
-The project adds four rows of its own: the CG gate-to-input ratio (0.043 at
-most, limit 0.05), the margin from the last settling to READY (196 ns at
-least), the last settling (210 ns at most, target 350 ns) and the quad gate
-step at EN_LO (7.6 mV at most, limit 10 mV). What is not built or not met is
+The project adds five rows of its own: the CG gate-to-input ratio (0.042 at
+most, limit 0.05), the CG current at tt (1.515 mA, within 2% of 1.5 mA), the
+margin from the last settling to READY (197 ns at least), the last settling
+(209 ns at most, limit 350 ns) and the quad gate step at EN_LO (7.6 mV at most,
+limit 10 mV). What is not built or not met is
 listed in `signoff/pending`, which CI prints.
 
 CPU time of one run of each testbench at tt (standby at ff_hot, offset one
@@ -66,6 +67,8 @@ sample), from `signoff sim` under `/usr/bin/time`:
 | offset | 3 s | 0.67 |
 | wakeup | 193 s | 12 |
 | standby | 66 s | 4 |
+
+The whole of `.ci/run` took 278 s of wall time on 8 cores on a clean clone.
 
 ## Use
 
