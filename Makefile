@@ -21,10 +21,12 @@ $(SEQ_DIR)/gibmix_seq.spice: $(SEQ_DIR)/gibmix_seq.json scripts/seq_netlist.py $
 # leaf cell netlists
 schematics: $(LEAVES:%=$(NET_DIR)/%.spice)
 
-# several xschem runs may start together, so each keeps its undo in memory
+# several xschem runs may start together, so each keeps its undo in memory,
+# and the absolute schematic path that xschem writes first is dropped
 $(NET_DIR)/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p $(NET_DIR) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(NET_DIR) -N $*.spice $<
+	sed -i '/^\*\* sch_path:/d' $@
 	grep -q '^\.subckt $* ' $@
 
 # measurement tests
