@@ -68,7 +68,7 @@ sample), from `signoff sim` under `/usr/bin/time`:
 | wakeup | 193 s | 12 |
 | standby | 66 s | 4 |
 
-The whole of `.ci/run` took 237 s of wall time on 8 cores on a clean clone.
+The whole of `.ci/run` took 261 s of wall time on 8 cores on a clean clone.
 
 ## Use
 
