@@ -3,8 +3,9 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_DIR   := build/seq
 NET_DIR   := build/xschem
 LEAVES    := balun gilbert loads lo_buffer bias follower
+CORE_LEAVES := balun gilbert loads
 
-.PHONY: all seq schematics test check conversion clean
+.PHONY: all seq schematics test check conversion offset-split crossings clean
 
 all: seq schematics
 
@@ -18,8 +19,11 @@ $(SEQ_DIR)/gibmix_seq.json: rtl/gibmix_seq.sv scripts/synth_seq.tcl $(CELLS_LIB)
 $(SEQ_DIR)/gibmix_seq.spice: $(SEQ_DIR)/gibmix_seq.json scripts/seq_netlist.py $(CELLS_LIB)/spice/sky130_fd_sc_hd.spice
 	python3 scripts/seq_netlist.py $< $@
 
-# leaf cell netlists
-schematics: $(LEAVES:%=$(NET_DIR)/%.spice)
+# leaf cell netlists, and the drawn core's schematic with its three leaves
+schematics: $(LEAVES:%=$(NET_DIR)/%.spice) $(NET_DIR)/rfcore.spice
+
+$(NET_DIR)/rfcore.spice: $(CORE_LEAVES:%=$(NET_DIR)/%.spice) spice/rfcore.spice
+	cat $^ > $@
 
 # several xschem runs may start together, so each keeps its undo in memory,
 # and the absolute schematic path that xschem writes first is dropped
@@ -36,6 +40,14 @@ test:
 # main job: conversion gain at the typical corner
 conversion: all
 	signoff sim signoff/gibmix.toml conversion --corner tt
+
+# outside CI: offset sigma with one block mismatched at a time
+offset-split: all
+	python3 scripts/offset_split.py --corner tt -j 4
+
+# outside CI: the shortest benches at the crossing corners
+crossings: all
+	scripts/crossings.sh
 
 # everything CI runs
 check: all test

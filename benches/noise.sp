@@ -31,7 +31,7 @@ Rto t_o 0 1e12
 
 .control
 * front end into the quad sources, LO off
-noise v(xdut.xgilbert.xp,xdut.xgilbert.xn) Vrf lin 2 2.45e9 2.46e9
+noise v(xdut.xrf.xp,xdut.xrf.xn) Vrf lin 2 2.45e9 2.46e9
 setplot noise1
 let front = inoise_spectrum[0]
 set front_in = $&front

@@ -26,7 +26,7 @@ ac lin 41 2.3e9 2.5e9
 
 * with a 1 V source behind 50 ohm, S11 is 2 v(rf) - 1
 let s11 = db(2*v(rf)-1)
-let gate = mag(v(xdut.xbalun.g_cg)/v(rf))
+let gate = mag(v(xdut.xrf.g_cg)/v(rf))
 meas ac s11_db max s11
 meas ac cg_gate_ratio max gate
 .endc

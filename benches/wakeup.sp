@@ -33,7 +33,7 @@ Cbbp bbp 0 2p
 Cbbn bbn 0 2p
 
 .save v(vdd) v(pd) v(ready) v(bbp) v(bbn) i(vdd) i(vbb) v(xdut.en_lo)
-+ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xbalun.d_cg) v(xdut.xcore.xbalun.d_cs)
++ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xrf.d_cg) v(xdut.xcore.xrf.d_cs)
 + v(xdut.xcore.xlo.c_p) v(xdut.xcore.xlo.c_n) v(xdut.xcore.loqp) v(xdut.xcore.loqn)
 .tran 10p 590n 0 10p
 
@@ -56,8 +56,8 @@ let pd = v(pd)
 let ready = v(ready)
 let en_lo = v(xdut.en_lo)
 let tail_gilbert = v(vdd)-(v(xdut.xcore.outp)+v(xdut.xcore.outn))/2
-let tail_cg = v(vdd)-v(xdut.xcore.xbalun.d_cg)
-let tail_cs = v(vdd)-v(xdut.xcore.xbalun.d_cs)
+let tail_cg = v(vdd)-v(xdut.xcore.xrf.d_cg)
+let tail_cs = v(vdd)-v(xdut.xcore.xrf.d_cs)
 let tail_lo = 2*v(vdd)-v(xdut.xcore.xlo.c_p)-v(xdut.xcore.xlo.c_n)
 * the charging current of the two 2 pF loads is taken out of the VDD_BB
 * current, which otherwise reads the follower tails settled 19 ns early at tt

@@ -10,9 +10,7 @@ Lcoil RF_IN VSS 20n
 Rcoil RF_IN VSS 1755
 
 * signal path
-Xbalun VDD VSS RF_IN rfp rfn vb_cg vb_cs vb_rf balun
-Xgilbert rfp rfn loqp loqn outp outn VSS gilbert
-Xloads VDD VSS outp outn loads
+Xrf VDD VSS RF_IN loqp loqn outp outn vb_cg vb_cs vb_rf rfcore
 Xfollower VDD_BB VSS outp outn BB_P BB_N vb_sf follower
 
 * LO and bias

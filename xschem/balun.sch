@@ -7,7 +7,6 @@ E {}
 T {common-gate branch} 180 -640 0 0 0.4 0.4 {}
 T {common-source branch} 180 -290 0 0 0.4 0.4 {}
 T {coupling to the RF pair} 180 60 0 0 0.4 0.4 {}
-T {estimated wire capacitance} 180 410 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -460 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -240 -420 0 0 {name=p3 lab=RF}
@@ -16,10 +15,14 @@ C {devices/opin.sym} -300 -340 0 0 {name=p5 lab=RFN}
 C {devices/ipin.sym} -240 -300 0 0 {name=p6 lab=VB_CG}
 C {devices/ipin.sym} -240 -260 0 0 {name=p7 lab=VB_CS}
 C {devices/ipin.sym} -240 -220 0 0 {name=p8 lab=VB_RF}
+C {devices/opin.sym} -300 -180 0 0 {name=p9 lab=d_cg}
+C {devices/opin.sym} -300 -140 0 0 {name=p10 lab=d_cs}
+C {devices/opin.sym} -300 -100 0 0 {name=p11 lab=g_cg}
+T {CG and CS drains and the CG gate are ports for the testbench probes} -400 -60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 300 -500 2 1 {name=RCG
 W=5.73
-L=0.5
+L=0.51
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -69,16 +72,31 @@ N 1280 -500 1250 -500 {lab=VSS}
 C {devices/lab_pin.sym} 1250 -500 0 0 {name=l_riso_b lab=VSS}
 T {2 kohm keeps the MIM from loading the bias line, RC under 10 ns} 1180 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -500 0 0 {name=CG model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -500 0 0 {name=CG1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 N 1800 -530 1800 -560 {lab=g_cg}
-C {devices/lab_pin.sym} 1800 -560 0 1 {name=l_cg_1 lab=g_cg}
+C {devices/lab_pin.sym} 1800 -560 0 1 {name=l_cg1_1 lab=g_cg}
 N 1800 -470 1800 -440 {lab=VSS}
-C {devices/lab_pin.sym} 1800 -440 0 1 {name=l_cg_2 lab=VSS}
-T {3.6 pF grounds the CG gate at RF, gate-to-input ratio under 0.05} 1680 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 -440 0 1 {name=l_cg1_2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -500 0 0 {name=CG2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+N 1900 -530 1900 -560 {lab=g_cg}
+C {devices/lab_pin.sym} 1900 -560 0 1 {name=l_cg2_1 lab=g_cg}
+N 1900 -470 1900 -440 {lab=VSS}
+C {devices/lab_pin.sym} 1900 -440 0 1 {name=l_cg2_2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -500 0 0 {name=CG3 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+N 2000 -530 2000 -560 {lab=g_cg}
+C {devices/lab_pin.sym} 2000 -560 0 1 {name=l_cg3_1 lab=g_cg}
+N 2000 -470 2000 -440 {lab=VSS}
+C {devices/lab_pin.sym} 2000 -440 0 1 {name=l_cg3_2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -500 0 0 {name=CG4 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+N 2100 -530 2100 -560 {lab=g_cg}
+C {devices/lab_pin.sym} 2100 -560 0 1 {name=l_cg4_1 lab=g_cg}
+N 2100 -470 2100 -440 {lab=VSS}
+C {devices/lab_pin.sym} 2100 -440 0 1 {name=l_cg4_2 lab=VSS}
+T {3.6 pF as four 21 um units grounds the CG gate at RF, gate-to-input ratio under 0.05} 1680 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 300 -150 2 1 {name=RCS
 W=5.73
-L=0.5
+L=0.51
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -135,18 +153,48 @@ N 1780 -150 1750 -150 {lab=VSS}
 C {devices/lab_pin.sym} 1750 -150 0 0 {name=l_rbcs_b lab=VSS}
 T {5 kohm bias feed, RC with CCS about 10 ns} 1680 -70 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CCP model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CCP1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 N 300 170 300 140 {lab=d_cg}
-C {devices/lab_pin.sym} 300 140 0 1 {name=l_ccp_1 lab=d_cg}
+C {devices/lab_pin.sym} 300 140 0 1 {name=l_ccp1_1 lab=d_cg}
 N 300 230 300 260 {lab=RFP}
-C {devices/lab_pin.sym} 300 260 0 1 {name=l_ccp_2 lab=RFP}
-T {3 pF into the RF pair gate, about -0.5 dB divider loss} 180 280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 260 0 1 {name=l_ccp1_2 lab=RFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CCP2 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+N 400 170 400 140 {lab=d_cg}
+C {devices/lab_pin.sym} 400 140 0 1 {name=l_ccp2_1 lab=d_cg}
+N 400 230 400 260 {lab=RFP}
+C {devices/lab_pin.sym} 400 260 0 1 {name=l_ccp2_2 lab=RFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=CCP3 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+N 500 170 500 140 {lab=d_cg}
+C {devices/lab_pin.sym} 500 140 0 1 {name=l_ccp3_1 lab=d_cg}
+N 500 230 500 260 {lab=RFP}
+C {devices/lab_pin.sym} 500 260 0 1 {name=l_ccp3_2 lab=RFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CCP4 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+N 600 170 600 140 {lab=d_cg}
+C {devices/lab_pin.sym} 600 140 0 1 {name=l_ccp4_1 lab=d_cg}
+N 600 230 600 260 {lab=RFP}
+C {devices/lab_pin.sym} 600 260 0 1 {name=l_ccp4_2 lab=RFP}
+T {3 pF as four 19 um units into the RF pair gate, about -0.5 dB divider loss} 180 280 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CCN model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CCN1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 N 800 170 800 140 {lab=d_cs}
-C {devices/lab_pin.sym} 800 140 0 1 {name=l_ccn_1 lab=d_cs}
+C {devices/lab_pin.sym} 800 140 0 1 {name=l_ccn1_1 lab=d_cs}
 N 800 230 800 260 {lab=RFN}
-C {devices/lab_pin.sym} 800 260 0 1 {name=l_ccn_2 lab=RFN}
+C {devices/lab_pin.sym} 800 260 0 1 {name=l_ccn1_2 lab=RFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CCN2 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+N 900 170 900 140 {lab=d_cs}
+C {devices/lab_pin.sym} 900 140 0 1 {name=l_ccn2_1 lab=d_cs}
+N 900 230 900 260 {lab=RFN}
+C {devices/lab_pin.sym} 900 260 0 1 {name=l_ccn2_2 lab=RFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CCN3 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+N 1000 170 1000 140 {lab=d_cs}
+C {devices/lab_pin.sym} 1000 140 0 1 {name=l_ccn3_1 lab=d_cs}
+N 1000 230 1000 260 {lab=RFN}
+C {devices/lab_pin.sym} 1000 260 0 1 {name=l_ccn3_2 lab=RFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=CCN4 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+N 1100 170 1100 140 {lab=d_cs}
+C {devices/lab_pin.sym} 1100 140 0 1 {name=l_ccn4_1 lab=d_cs}
+N 1100 230 1100 260 {lab=RFN}
+C {devices/lab_pin.sym} 1100 260 0 1 {name=l_ccn4_2 lab=RFN}
 T {matched to CCP} 680 280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1300 200 2 1 {name=RBP
@@ -176,43 +224,3 @@ C {devices/lab_pin.sym} 1800 260 0 1 {name=l_rbn_2 lab=RFN}
 N 1780 200 1750 200 {lab=VSS}
 C {devices/lab_pin.sym} 1750 200 0 0 {name=l_rbn_b lab=VSS}
 T {matched to RBP} 1680 280 0 0 0.2 0.2 {}
-
-C {devices/capa.sym} 300 550 0 0 {name=CW_RF
-m=1
-value=30f}
-N 300 520 300 490 {lab=RF}
-C {devices/lab_pin.sym} 300 490 0 1 {name=l_cw_rf_1 lab=RF}
-N 300 580 300 610 {lab=VSS}
-C {devices/lab_pin.sym} 300 610 0 1 {name=l_cw_rf_2 lab=VSS}
-
-C {devices/capa.sym} 600 550 0 0 {name=CW_DCG
-m=1
-value=15f}
-N 600 520 600 490 {lab=d_cg}
-C {devices/lab_pin.sym} 600 490 0 1 {name=l_cw_dcg_1 lab=d_cg}
-N 600 580 600 610 {lab=VSS}
-C {devices/lab_pin.sym} 600 610 0 1 {name=l_cw_dcg_2 lab=VSS}
-
-C {devices/capa.sym} 900 550 0 0 {name=CW_DCS
-m=1
-value=15f}
-N 900 520 900 490 {lab=d_cs}
-C {devices/lab_pin.sym} 900 490 0 1 {name=l_cw_dcs_1 lab=d_cs}
-N 900 580 900 610 {lab=VSS}
-C {devices/lab_pin.sym} 900 610 0 1 {name=l_cw_dcs_2 lab=VSS}
-
-C {devices/capa.sym} 1200 550 0 0 {name=CW_RFP
-m=1
-value=20f}
-N 1200 520 1200 490 {lab=RFP}
-C {devices/lab_pin.sym} 1200 490 0 1 {name=l_cw_rfp_1 lab=RFP}
-N 1200 580 1200 610 {lab=VSS}
-C {devices/lab_pin.sym} 1200 610 0 1 {name=l_cw_rfp_2 lab=VSS}
-
-C {devices/capa.sym} 1500 550 0 0 {name=CW_RFN
-m=1
-value=20f}
-N 1500 520 1500 490 {lab=RFN}
-C {devices/lab_pin.sym} 1500 490 0 1 {name=l_cw_rfn_1 lab=RFN}
-N 1500 580 1500 610 {lab=VSS}
-C {devices/lab_pin.sym} 1500 610 0 1 {name=l_cw_rfn_2 lab=VSS}

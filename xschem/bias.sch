@@ -240,8 +240,8 @@ T {100 uA into the VB_LOIN stack, charges the LO input coupling fast} 2680 -770 
 
 C {sky130_fd_pr/pfet_01v8.sym} 3300 -850 0 0 {name=MPQ
 L=0.5
-W=80
-nf=8
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,7 +260,7 @@ N 3320 -820 3320 -790 {lab=VB_QUAD}
 C {devices/lab_pin.sym} 3320 -790 0 1 {name=l_mpq_d lab=VB_QUAD}
 N 3320 -850 3350 -850 {lab=VDD}
 C {devices/lab_pin.sym} 3350 -850 0 1 {name=l_mpq_b lab=VDD}
-T {200 uA into the VB_QUAD replica, so the line settles before EN_LO} 3180 -770 0 0 0.2 0.2 {}
+T {400 uA into the VB_QUAD replica, so the line settles before EN_LO} 3180 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -850 0 0 {name=MPRR
 L=0.5
@@ -470,8 +470,8 @@ T {3.5 kohm puts the tail 0.35 V above VSS} 680 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=MQR
 L=0.15
-W=20
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -493,8 +493,8 @@ C {devices/lab_pin.sym} 1350 -150 0 1 {name=l_mqr_b lab=VSS}
 T {quad replica at the crossing-point current density} 1180 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1800 -150 2 1 {name=RQS
-W=2.85
-L=4.1
+W=5.73
+L=7.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -504,12 +504,12 @@ N 1800 -120 1800 -90 {lab=q_r}
 C {devices/lab_pin.sym} 1800 -90 0 1 {name=l_rqs_2 lab=q_r}
 N 1780 -150 1750 -150 {lab=VSS}
 C {devices/lab_pin.sym} 1750 -150 0 0 {name=l_rqs_b lab=VSS}
-T {650 ohm shift holds the RF pair drain about 0.1 V above Vdsat} 1680 -70 0 0 0.2 0.2 {}
+T {530 ohm shift at 400 uA holds the RF pair drain at least 50 mV above Vdsat over the LO period at ss_hot} 1680 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -150 0 0 {name=MRR
 L=0.15
-W=48
-nf=8
+W=96
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

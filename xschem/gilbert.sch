@@ -7,7 +7,6 @@ E {}
 T {switching quad} 180 -440 0 0 0.4 0.4 {}
 T {RF pair} 180 -90 0 0 0.4 0.4 {}
 T {dummies} 180 260 0 0 0.4 0.4 {}
-T {estimated wire capacitance} 180 610 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -240 -300 0 0 {name=p1 lab=RFP}
 C {devices/ipin.sym} -240 -260 0 0 {name=p2 lab=RFN}
 C {devices/ipin.sym} -240 -220 0 0 {name=p3 lab=LOQP}
@@ -15,11 +14,14 @@ C {devices/ipin.sym} -240 -180 0 0 {name=p4 lab=LOQN}
 C {devices/opin.sym} -300 -140 0 0 {name=p5 lab=OUTP}
 C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=OUTN}
 C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=VSS}
+C {devices/opin.sym} -300 -20 0 0 {name=p8 lab=xp}
+C {devices/opin.sym} -300 20 0 0 {name=p9 lab=xn}
+T {quad sources are ports for the RF pair drain probes} -400 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M3
 L=0.15
-W=50
-nf=5
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -38,12 +40,12 @@ N 320 -270 320 -240 {lab=xp}
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l_m3_s lab=xp}
 N 320 -300 350 -300 {lab=VSS}
 C {devices/lab_pin.sym} 350 -300 0 1 {name=l_m3_b lab=VSS}
-T {0.5 mA each at the crossing, Vgs keeps the RF pair drain about 0.2 V} 180 -220 0 0 0.2 0.2 {}
+T {four 10 um units for an exact common centroid, small gate load on the LO buffer} 180 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=M4
 L=0.15
-W=50
-nf=5
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,8 +68,8 @@ T {matched quad device} 680 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M5
 L=0.15
-W=50
-nf=5
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,8 +92,8 @@ T {matched quad device} 1180 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=M6
 L=0.15
-W=50
-nf=5
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -255,51 +257,3 @@ C {devices/lab_pin.sym} 1820 460 0 1 {name=l_mdq2_s lab=VSS}
 N 1820 400 1850 400 {lab=VSS}
 C {devices/lab_pin.sym} 1850 400 0 1 {name=l_mdq2_b lab=VSS}
 T {dummy at each end of the quad row} 1680 480 0 0 0.2 0.2 {}
-
-C {devices/capa.sym} 300 750 0 0 {name=CW_XP
-m=1
-value=10f}
-N 300 720 300 690 {lab=xp}
-C {devices/lab_pin.sym} 300 690 0 1 {name=l_cw_xp_1 lab=xp}
-N 300 780 300 810 {lab=VSS}
-C {devices/lab_pin.sym} 300 810 0 1 {name=l_cw_xp_2 lab=VSS}
-
-C {devices/capa.sym} 600 750 0 0 {name=CW_XN
-m=1
-value=10f}
-N 600 720 600 690 {lab=xn}
-C {devices/lab_pin.sym} 600 690 0 1 {name=l_cw_xn_1 lab=xn}
-N 600 780 600 810 {lab=VSS}
-C {devices/lab_pin.sym} 600 810 0 1 {name=l_cw_xn_2 lab=VSS}
-
-C {devices/capa.sym} 900 750 0 0 {name=CW_OP
-m=1
-value=15f}
-N 900 720 900 690 {lab=OUTP}
-C {devices/lab_pin.sym} 900 690 0 1 {name=l_cw_op_1 lab=OUTP}
-N 900 780 900 810 {lab=VSS}
-C {devices/lab_pin.sym} 900 810 0 1 {name=l_cw_op_2 lab=VSS}
-
-C {devices/capa.sym} 1200 750 0 0 {name=CW_ON
-m=1
-value=15f}
-N 1200 720 1200 690 {lab=OUTN}
-C {devices/lab_pin.sym} 1200 690 0 1 {name=l_cw_on_1 lab=OUTN}
-N 1200 780 1200 810 {lab=VSS}
-C {devices/lab_pin.sym} 1200 810 0 1 {name=l_cw_on_2 lab=VSS}
-
-C {devices/capa.sym} 1500 750 0 0 {name=CW_QP
-m=1
-value=15f}
-N 1500 720 1500 690 {lab=LOQP}
-C {devices/lab_pin.sym} 1500 690 0 1 {name=l_cw_qp_1 lab=LOQP}
-N 1500 780 1500 810 {lab=VSS}
-C {devices/lab_pin.sym} 1500 810 0 1 {name=l_cw_qp_2 lab=VSS}
-
-C {devices/capa.sym} 1800 750 0 0 {name=CW_QN
-m=1
-value=15f}
-N 1800 720 1800 690 {lab=LOQN}
-C {devices/lab_pin.sym} 1800 690 0 1 {name=l_cw_qn_1 lab=LOQN}
-N 1800 780 1800 810 {lab=VSS}
-C {devices/lab_pin.sym} 1800 810 0 1 {name=l_cw_qn_2 lab=VSS}

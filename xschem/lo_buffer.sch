@@ -142,13 +142,13 @@ spiceprefix=X
 }
 N 1320 -530 1320 -560 {lab=c_n}
 C {devices/lab_pin.sym} 1320 -560 0 1 {name=l_mi1_d lab=c_n}
-N 1280 -500 1250 -500 {lab=g_p}
-C {devices/lab_pin.sym} 1250 -500 0 0 {name=l_mi1_g lab=g_p}
+N 1280 -500 1250 -500 {lab=h_p}
+C {devices/lab_pin.sym} 1250 -500 0 0 {name=l_mi1_g lab=h_p}
 N 1320 -470 1320 -440 {lab=tail}
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=l_mi1_s lab=tail}
 N 1320 -500 1350 -500 {lab=VSS}
 C {devices/lab_pin.sym} 1350 -500 0 1 {name=l_mi1_b lab=VSS}
-T {2 mA each at balance, switches fully with 0.45 V differential LO} 1180 -420 0 0 0.2 0.2 {}
+T {2 mA each at balance, switched fully by the limiting pre-stage} 1180 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MI2
 L=0.15
@@ -166,8 +166,8 @@ spiceprefix=X
 }
 N 1820 -530 1820 -560 {lab=c_p}
 C {devices/lab_pin.sym} 1820 -560 0 1 {name=l_mi2_d lab=c_p}
-N 1780 -500 1750 -500 {lab=g_n}
-C {devices/lab_pin.sym} 1750 -500 0 0 {name=l_mi2_g lab=g_n}
+N 1780 -500 1750 -500 {lab=h_n}
+C {devices/lab_pin.sym} 1750 -500 0 0 {name=l_mi2_g lab=h_n}
 N 1820 -470 1820 -440 {lab=tail}
 C {devices/lab_pin.sym} 1820 -440 0 1 {name=l_mi2_s lab=tail}
 N 1820 -500 1850 -500 {lab=VSS}
@@ -367,3 +367,163 @@ N 1200 870 1200 840 {lab=LOQN}
 C {devices/lab_pin.sym} 1200 840 0 1 {name=l_cw_qn_1 lab=LOQN}
 N 1200 930 1200 960 {lab=VSS}
 C {devices/lab_pin.sym} 1200 960 0 1 {name=l_cw_qn_2 lab=VSS}
+
+C {devices/capa.sym} 1500 900 0 0 {name=CW_AP
+m=1
+value=20f}
+N 1500 870 1500 840 {lab=a_p}
+C {devices/lab_pin.sym} 1500 840 0 1 {name=l_cw_ap_1 lab=a_p}
+N 1500 930 1500 960 {lab=VSS}
+C {devices/lab_pin.sym} 1500 960 0 1 {name=l_cw_ap_2 lab=VSS}
+
+C {devices/capa.sym} 1800 900 0 0 {name=CW_AN
+m=1
+value=20f}
+N 1800 870 1800 840 {lab=a_n}
+C {devices/lab_pin.sym} 1800 840 0 1 {name=l_cw_an_1 lab=a_n}
+N 1800 930 1800 960 {lab=VSS}
+C {devices/lab_pin.sym} 1800 960 0 1 {name=l_cw_an_2 lab=VSS}
+
+T {limiting pre-stage} 180 1100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1250 2 1 {name=RAP
+W=2.85
+L=1.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 300 1220 300 1190 {lab=VDD}
+C {devices/lab_pin.sym} 300 1190 0 1 {name=l_rap_1 lab=VDD}
+N 300 1280 300 1310 {lab=a_p}
+C {devices/lab_pin.sym} 300 1310 0 1 {name=l_rap_2 lab=a_p}
+N 280 1250 250 1250 {lab=VSS}
+C {devices/lab_pin.sym} 250 1250 0 0 {name=l_rap_b lab=VSS}
+T {360 ohm, gain of about 3 at 2.45 GHz into the CML gates} 180 1330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 800 1250 2 1 {name=RAN
+W=2.85
+L=1.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 800 1220 800 1190 {lab=VDD}
+C {devices/lab_pin.sym} 800 1190 0 1 {name=l_ran_1 lab=VDD}
+N 800 1280 800 1310 {lab=a_n}
+C {devices/lab_pin.sym} 800 1310 0 1 {name=l_ran_2 lab=a_n}
+N 780 1250 750 1250 {lab=VSS}
+C {devices/lab_pin.sym} 750 1250 0 0 {name=l_ran_b lab=VSS}
+T {matched to RAP} 680 1330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1250 0 0 {name=MA1
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1320 1220 1320 1190 {lab=a_n}
+C {devices/lab_pin.sym} 1320 1190 0 1 {name=l_ma1_d lab=a_n}
+N 1280 1250 1250 1250 {lab=g_p}
+C {devices/lab_pin.sym} 1250 1250 0 0 {name=l_ma1_g lab=g_p}
+N 1320 1280 1320 1310 {lab=tail_a}
+C {devices/lab_pin.sym} 1320 1310 0 1 {name=l_ma1_s lab=tail_a}
+N 1320 1250 1350 1250 {lab=VSS}
+C {devices/lab_pin.sym} 1350 1250 0 1 {name=l_ma1_b lab=VSS}
+T {1.1 mA each, limits at -3 dBm so the quad drive holds} 1180 1330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=MA2
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1820 1220 1820 1190 {lab=a_p}
+C {devices/lab_pin.sym} 1820 1190 0 1 {name=l_ma2_d lab=a_p}
+N 1780 1250 1750 1250 {lab=g_n}
+C {devices/lab_pin.sym} 1750 1250 0 0 {name=l_ma2_g lab=g_n}
+N 1820 1280 1820 1310 {lab=tail_a}
+C {devices/lab_pin.sym} 1820 1310 0 1 {name=l_ma2_s lab=tail_a}
+N 1820 1250 1850 1250 {lab=VSS}
+C {devices/lab_pin.sym} 1850 1250 0 1 {name=l_ma2_b lab=VSS}
+T {matched to MA1} 1680 1330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1250 0 0 {name=MTA
+L=0.5
+W=150
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2320 1220 2320 1190 {lab=tail_a}
+C {devices/lab_pin.sym} 2320 1190 0 1 {name=l_mta_d lab=tail_a}
+N 2280 1250 2250 1250 {lab=VB_LO}
+C {devices/lab_pin.sym} 2250 1250 0 0 {name=l_mta_g lab=VB_LO}
+N 2320 1280 2320 1310 {lab=VSS}
+C {devices/lab_pin.sym} 2320 1310 0 1 {name=l_mta_s lab=VSS}
+N 2320 1250 2350 1250 {lab=VSS}
+C {devices/lab_pin.sym} 2350 1250 0 1 {name=l_mta_b lab=VSS}
+T {2.2 mA tail, half the CML tail on the same VB_LO} 2180 1330 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=CHP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+N 300 1570 300 1540 {lab=a_p}
+C {devices/lab_pin.sym} 300 1540 0 1 {name=l_chp_1 lab=a_p}
+N 300 1630 300 1660 {lab=h_p}
+C {devices/lab_pin.sym} 300 1660 0 1 {name=l_chp_2 lab=h_p}
+T {0.5 pF AC coupling into the CML gates} 180 1680 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=CHN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+N 800 1570 800 1540 {lab=a_n}
+C {devices/lab_pin.sym} 800 1540 0 1 {name=l_chn_1 lab=a_n}
+N 800 1630 800 1660 {lab=h_n}
+C {devices/lab_pin.sym} 800 1660 0 1 {name=l_chn_2 lab=h_n}
+T {matched to CHP} 680 1680 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1300 1600 2 1 {name=RHP
+W=0.35
+L=3.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1300 1570 1300 1540 {lab=VB_LOIN}
+C {devices/lab_pin.sym} 1300 1540 0 1 {name=l_rhp_1 lab=VB_LOIN}
+N 1300 1630 1300 1660 {lab=h_p}
+C {devices/lab_pin.sym} 1300 1660 0 1 {name=l_rhp_2 lab=h_p}
+N 1280 1600 1250 1600 {lab=VSS}
+C {devices/lab_pin.sym} 1250 1600 0 0 {name=l_rhp_b lab=VSS}
+T {5 kohm bias feed, RC with CHP under 3 ns} 1180 1680 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1800 1600 2 1 {name=RHN
+W=0.35
+L=3.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1800 1570 1800 1540 {lab=VB_LOIN}
+C {devices/lab_pin.sym} 1800 1540 0 1 {name=l_rhn_1 lab=VB_LOIN}
+N 1800 1630 1800 1660 {lab=h_n}
+C {devices/lab_pin.sym} 1800 1660 0 1 {name=l_rhn_2 lab=h_n}
+N 1780 1600 1750 1600 {lab=VSS}
+C {devices/lab_pin.sym} 1750 1600 0 0 {name=l_rhn_b lab=VSS}
+T {matched to RHP} 1680 1680 0 0 0.2 0.2 {}
+
