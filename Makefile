@@ -2,12 +2,14 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_DIR   := build/seq
 NET_DIR   := build/xschem
+LAY_DIR   := build/layout
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES    := balun gilbert loads lo_buffer bias follower
 CORE_LEAVES := balun gilbert loads
 
-.PHONY: all seq schematics test check conversion offset-split crossings clean
+.PHONY: all seq schematics layout plot test check conversion offset-split crossings clean
 
-all: seq schematics
+all: seq schematics layout
 
 # sequencer as kit cells
 seq: $(SEQ_DIR)/gibmix_seq.spice
@@ -33,6 +35,22 @@ $(NET_DIR)/%.spice: xschem/%.sch xschem/%.sym
 	sed -i '/^\*\* sch_path:/d' $@
 	grep -q '^\.subckt $* ' $@
 
+# drawn core: three leaves from the kit's device generators, then rfcore
+# magic exits 0 after a Tcl error, so each rule checks for its cell
+layout: $(LAY_DIR)/rfcore.mag
+
+$(LAY_DIR)/%.mag: layout/%.tcl
+	mkdir -p $(LAY_DIR)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAY_DIR)/$*.log 2>&1
+	test -f $@
+
+$(LAY_DIR)/rfcore.mag: layout/rfcore.tcl $(CORE_LEAVES:%=$(LAY_DIR)/%.mag)
+	mkdir -p $(LAY_DIR)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAY_DIR)/rfcore.log 2>&1
+	test -f $@
+
 # measurement tests
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -40,6 +58,10 @@ test:
 # main job: conversion gain at the typical corner
 conversion: all
 	signoff sim signoff/gibmix.toml conversion --corner tt
+
+# picture of the drawn core for the docs, generated and committed
+plot: layout
+	$(PYTHON_EXE) scripts/layout_plot.py
 
 # outside CI: offset sigma with one block mismatched at a time
 offset-split: all
@@ -51,7 +73,10 @@ crossings: all
 
 # everything CI runs
 check: all test
-	signoff run signoff/gibmix.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run signoff/core.toml; core=$$?; \
+	signoff run signoff/gibmix.toml; gibmix=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	test $$core -eq 0 -a $$gibmix -eq 0
 
 clean:
 	rm -rf build

@@ -59,16 +59,16 @@ Findings on the plan
        15 dB typical.
      - risks gain
      - At least 17 dB at tt on the schematic. The conversion bench runs at
-       all four corners. The extracted rerun waits for the drawn core.
-     - covered on the schematic
+       all four corners on the extracted core, in both configurations.
+     - covered
    * - R6
      - A CML tail that starts at EN_LO steps the quad gate common mode.
      - risks wake
      - The tail flows through a narrow dummy pair on the same loads until
        EN_LO, with a slowed hand-over. The wakeup bench prints
        ``quad_step_mv``, held to 10 mV by the own row ``lo_start_step``.
-       The RF pair drain margin above Vdsat is not printed yet.
-     - covered in part
+       The RF pair drain margin is held by ``rf_pair_margin`` (R10).
+     - covered
    * - R7
      - The CPU budget did not add up.
      - risks CI time
@@ -111,8 +111,10 @@ Cases from the second review
      - The core is drawn as one cell that places and routes balun, gilbert
        and loads, with the LO entry to the quad. DRC, LVS and the extracted
        gain, S11 and offset reruns apply to that cell. Listed in
-       ``signoff/pending`` as ``core_layout``.
-     - not built
+       ``signoff/core.toml`` signs off ``rfcore`` alone (DRC, LVS and the
+       extracted conversion gain), and ``signoff/gibmix.toml`` simulates
+       its extraction in every bench.
+     - covered
    * - 2
      - READY comes from a fixed count, so a slow bias at ss_cold can settle
        after READY while the wake row still passes.
@@ -122,3 +124,84 @@ Cases from the second review
        ``settle_target`` hold the margin to zero or more and the settling to
        350 ns.
      - covered
+
+Findings on the first cut
+-------------------------
+
+The first cut was read and run at the operating point and in transient on
+its schematic netlists. The findings and the drawn core's probe and fault
+cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
+``doc/failures.rst`` records them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+     - Status
+   * - R10
+     - The RF pair sat at Vds less Vdsat of -1.5 mV at ss_hot with the LO
+       at rest, and 3 mV at the LO crossings.
+     - risks gain
+     - The VB_QUAD replica runs at 400 uA with a 530 ohm shift. The
+       ``lo_drive`` bench prints ``rf_margin_mv``, the least Vds less
+       Vdsat over the last IF period at 0 dBm of LO, from the quad sources
+       and a copy of the RF pair device in the bench. The own row
+       ``rf_pair_margin`` holds it to 50 mV at every corner.
+     - covered
+   * - R11
+     - The gain fell 1.2 dB at ss_hot when the LO fell from 0 to -3 dBm,
+       because the single CML stage was linear and the quad was not
+       switched hard.
+     - risks gain
+     - A limiting pre-stage ahead of the CML stage. The ``lo_drive`` bench
+       prints ``lo_drop_db``, held within 0.5 dB by the own row
+       ``lo_drive`` at every corner.
+     - covered
+   * - R12
+     - Offset mean plus 3 sigma was 30 mV of 40 on the schematic.
+     - risks offset
+     - ``make offset-split`` (``scripts/offset_split.py``) reruns the
+       offset samples with one block mismatched at a time. The load pair
+       set 8.5 mV of the 9.2 mV sigma. It is now two parallel units a side
+       with four times the area, interleaved with dummies. The offset row
+       runs on the extracted core.
+     - covered
+   * - R13
+     - A probe into a leaf inside ``rfcore`` finds no vector on the
+       extraction, which voids the run.
+     - blocks s11, wake
+     - The CG and CS drains, the CG gate and the quad sources are ports of
+       their leaves and labelled nets of ``rfcore``, probed as
+       ``xdut.xrf.NET``. The CG current is read from the coil. The s11,
+       noise, conversion, lo_drive, offset and wakeup benches were run at
+       tt on the extraction before the whole CI.
+     - covered
+   * - R14
+     - The planted CG-MIM fault patched only the schematic, which the
+       extraction no longer reads.
+     - blocks CI
+     - ``cg_mim_to_rf.patch`` returns the MIM bottom plates to RF in the
+       schematic and in the balun's layout script alike, so LVS still
+       matches, and ``spec:s11`` must fail on the extraction.
+     - covered
+   * - Layout fault
+     - An LO entry pair drawn as a mirror image can still pass one RF
+       input each, which leaks the LO into the RF pair differentially.
+     - risks offset
+     - ``lo_over_rf_banks.patch`` brings LOQP across the CCP bank and LOQN
+       across the CCN bank on metal5. LVS matches, and ``spec:offset``
+       must fail on the extraction.
+     - covered
+   * - Crossings
+     - The blocks were never run at the corners that the ranges allow
+       beyond the four signed-off ones.
+     - risks every row
+     - ``make crossings`` runs s11, conversion, compression and lo_drive at
+       ff 1.62 V 105 C, ff 1.98 V -40 C, and tt with low and with high
+       passives. The figures are in ``doc/crossings.rst``.
+     - run once, recorded
+

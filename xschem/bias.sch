@@ -288,7 +288,7 @@ T {100 uA into the replica gate diode} 3680 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=MDCG
 L=0.15
-W=13.5
+W=13.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -308,11 +308,11 @@ N 320 -470 320 -440 {lab=VSS}
 C {devices/lab_pin.sym} 320 -440 0 1 {name=l_mdcg_s lab=VSS}
 N 320 -500 350 -500 {lab=VSS}
 C {devices/lab_pin.sym} 350 -500 0 1 {name=l_mdcg_b lab=VSS}
-T {ratio 1:15 to the 1.5 mA CG device, sized at its Vds} 180 -420 0 0 0.2 0.2 {}
+T {ratio 1:15 to the 1.5 mA CG device, sized at its Vds on the extracted finger-by-finger device} 180 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 -500 0 0 {name=MDCS
 L=0.15
-W=13.5
+W=13.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
