@@ -129,3 +129,162 @@ The BB common mode was 0.38 V at ss_cold with 60 um LVT followers, below the
 0.42 V that the design review asks for compression headroom. Attempt 1 widened
 the followers to 120 um and their tails to 60 um: 0.414 V. This target is not
 a row of the specification, and compression at ss_cold passes (-0.27 dB).
+
+RF pair out of saturation at ss_hot
+-----------------------------------
+
+The ``lo_drive`` bench reads Vds less Vdsat of the RF pair from the quad
+sources and a copy of the RF pair device at the same gate and drain
+voltages. With the first cut's replica (650 ohm shift at 200 uA) the least
+value over the last IF period at 0 dBm of LO was 3.1 mV at ss_hot (80.8 mV at
+tt, 98.8 mV at ss_cold, 89.2 mV at ff_hot), against the 50 mV that the plan
+asks. The shift does not track the Vdsat of the RF pair, which rises at
+105 C while the resistor falls at low R. The shift was raised to about
+1.06 kohm (RQS 2.85 um by 7.5 um): 54.5 mV at ss_hot and 144 mV at tt.
+
+Quad gate step at ss_cold
+-------------------------
+
+With the larger shift the wakeup bench read ``quad_step_mv`` 12.0 mV at
+ss_cold, over the 10 mV of ``lo_start_step``. The per-period quad common mode
+shows no step at EN_LO but VB_QUAD still settling (1.058 V 3 ns before
+EN_LO, 1.073 V final): the replica's output resistance had grown with the
+shift, and it charges the 1 pF quad coupling capacitors through the bias
+resistors. The replica now runs at 400 uA with every device twice as wide
+and the shift at half the resistance (RQS 5.73 um by 7.5 um, 530 ohm):
+8.0 mV at ss_cold and 6.7 mV at tt, with the margin unchanged.
+
+Gain lost with 3 dB less LO
+---------------------------
+
+The own row ``lo_drive`` holds the gain at -3 dBm of LO within 0.5 dB of the
+gain at 0 dBm. Figures from ``signoff sim`` of ``lo_drive`` on scratch copies
+of the lo_buffer and bias netlists, with the larger replica shift already in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_hot
+     - ff_hot
+     - ss_cold
+   * - first cut
+     - one CML stage, 4.4 mA tail, 60 um input pair
+     - -0.56
+     - -1.20
+     - -0.84
+     - -0.32
+   * - 1
+     - tail 6.6 mA
+     - -0.59
+     - -0.90
+     - -0.87
+     - -0.38
+   * - 2
+     - input pair 120 um, tail 6.6 mA (4.4 mA)
+     - -0.54 (-0.49)
+     - -0.70 (-0.80)
+     -
+     -
+   * - 3
+     - limiting pre-stage, 40 um pair, 2.2 mA, 364 ohm loads, 4.4 mA CML tail
+     - -0.12
+     - -0.33
+     - -0.31
+     - -0.04
+
+The quad gate swing at -3 dBm was 0.75 of that at 0 dBm in attempt 1, so
+the single stage was still linear and more current only scaled both gains.
+A pre-stage of 30 um and 300 ohm limited too little (-0.53 dB at ss_hot). The
+pre-stage costs 2.2 mA, and the active current at tt is 15.0 mA on the
+extracted core (limit 16 mA). With the quad at four 10 um units (below) the
+worst figure is -0.37 dB at ss_hot on the schematic.
+
+Offset set by the load pair
+---------------------------
+
+``make offset-split`` reruns the offset bench's own mismatch samples (the
+same seeds) with the kit's mismatch on in one block at a time. On the first
+cut at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Mean (mV)
+     - Sigma (mV)
+   * - every block
+     - 2.10
+     - 9.24
+   * - loads
+     - 1.68
+     - 8.53
+   * - gilbert
+     - 0.18
+     - 1.61
+   * - follower
+     - 0.02
+     - 1.43
+   * - lo_buffer
+     - 0.01
+     - 0.03
+   * - balun, bias
+     - 0.00
+     - 0.00
+
+The load pair was 2.85 um by 1.7 um a side, so its contact resistance
+dominated. Each load is now two parallel units of 2.85 um by 4.66 um, four
+times the area, drawn as RD1 RP1 RN1 RN2 RP2 RD2. The sigma fell to 3.42 mV
+(mean plus 3 sigma 10.3 mV) on the schematic at tt, and the offset row on the
+extracted core reads 12.7 mV at tt (sigma 4.1 mV). The split was run with
+``python3 scripts/offset_split.py --corner tt -j 3`` on the first cut's
+commit and on the schematic with the new loads.
+
+Quad centroid
+-------------
+
+With five 10 um units a switch device the quad array can not be a common
+centroid, because its LO contacts alternate, and the centroids of M3 to M6
+lay up to 0.72 um apart. The quad is now four units a device (40 um), which
+gives an exact centroid, and the VB_QUAD replica device is 32 um to keep the
+crossing current density. The gain fell 0.1 to 0.2 dB and the LO drive row
+moved to -0.37 dB at ss_hot.
+
+Balun loads in Magic's rules
+----------------------------
+
+The kit's generator draws a res_high_po of 5.73 um by 0.5 um with a 0.34 um
+body, and Magic's full rules ask 0.35 um (P+ poly.1a). The CG and CS loads are
+now 0.51 um long in the schematic and the drawing.
+
+CG current high on the extraction
+---------------------------------
+
+On the extracted core the conversion bench read 1.534 mA of CG current at
+tt, over the 1.53 mA of ``cg_bias``. Magic extracts the 12-finger CG device
+as 12 separate devices, and the schematic split the same way gives the same
+current, so the difference is the model's finger geometry and not a
+parasitic. The VB_CG and VB_CS diodes were widened from 13.5 um to 13.85 um:
+1.502 mA on the extraction (13.2 um went the wrong way, 1.562 mA).
+
+Open vias in rfcore
+-------------------
+
+The first ``rfcore`` drawing failed LVS with RFP, RFN, OUTP and OUTN each cut
+in two. Its via2 was painted at the 0.2 um cut size, and Magic writes no cut
+for a contact drawn smaller than the cut with its enclosure. The via is now a
+0.4 um contact.
+
+Layout fault too weak
+---------------------
+
+The first choice of layout fault was an LO wire run over one RF input feed.
+Ideal capacitors added to the schematic at tt (``signoff sim`` of the offset
+deck without mismatch) moved the offset by 1.2 mV per fF from LOQP to RFP,
+0.9 mV per fF to the CG drain and to RF_IN, and 0.3 mV per fF to the quad
+source. A wire over the 3 um RFP feed couples a few fF, which the offset row
+does not see. The planted slip crosses the CCP and CCN banks with a 4 um
+metal5 LO pair instead, which reads -62 mV at tt and -89 mV at ss_cold
+(mean plus 3 sigma, extracted).

@@ -3,12 +3,13 @@
 Gibmix is a 2.4 GHz zero-IF double-balanced downconversion mixer, a hard macro
 for the receiver of a wireless microcontroller, in SKY130 at 1.8 V. A
 common-gate/common-source active balun matches the single-ended RF input to
-50 ohm and drives the NMOS RF pair of a Gilbert core on res_high_po loads. A CML
-buffer drives the switching quad through coupling capacitors, and two source
-followers drive 2 pF of baseband filter each. A mirror bias tree, fed with
-100 uA from outside, biases every block and turns it off in power-down. A
-SystemVerilog sequencer releases the bias, then the LO buffer, and raises READY
-after a fixed count of a 32 MHz clock.
+50 ohm and drives the NMOS RF pair of a Gilbert core on res_high_po loads. The
+LO buffer is a limiting pre-stage followed by a CML stage, which drives the
+switching quad through coupling capacitors, and two source followers drive
+2 pF of baseband filter each. A mirror bias tree, fed with 100 uA from
+outside, biases every block and turns it off in power-down. A SystemVerilog
+sequencer releases the bias, then the LO buffer, and raises READY after a
+fixed count of a 32 MHz clock.
 
 ```
             coil (lumped, 20 nH, Q 5.7, outside the drawn core)
@@ -20,55 +21,110 @@ IREF ------------> bias ---> VB_* lines to every block
 CLK, PD ---------> gibmix_seq ---> EN_BIAS, EN_LO --> bias, lo_buffer;  READY
 ```
 
+The balun, the Gilbert core and the loads form `rfcore`, the drawn core. It is
+drawn in Magic Tcl, clean in DRC and LVS, and every bench simulates its
+extraction. The LO buffer, the bias tree and the followers stay schematic
+with estimated wire capacitances.
+
 ## Results
 
-Figures from `signoff run signoff/gibmix.toml` (its `spec/table.md`) on a clean
-clone, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 105 C) and ff_hot (1.98 V, 105 C), on the schematic netlists of the
-six leaf cells with their estimated wire capacitances. No row has been run on
-an extracted layout yet, because the core is not drawn. The offset is the
-mean plus 3 sigma of 30 fixed-seed mismatch samples at each of its corners.
+Figures from `signoff run signoff/gibmix.toml` (its `spec/table.md` and
+`spec/values.csv`) on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, high R and C), ss_hot (1.62 V, 105 C, low R, high C) and ff_hot
+(1.98 V, 105 C, low R and C). Every row runs on the extracted `rfcore`
+(capacitance only) with lo_buffer, bias, follower and the sequencer's kit
+cells on their schematic netlists. The offset is the mean plus and minus
+3 sigma of 30 fixed-seed mismatch samples at each of its corners.
 
 | Row | Limit | At tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain after wake-up, whole macro, tt | at least 10 | 18.24 | 18.24 | dB | tt | met on the schematic |
-| Conversion gain after wake-up, whole macro | at least 10 | 18.24 | 14.14 | dB | ss_hot | met on the schematic |
-| Conversion gain, core | at least 10 | 18.24 | 14.14 | dB | ss_hot | met on the schematic |
-| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.9 | -17.5 | dB | ff_hot | met on the schematic |
-| Gain at -20 dBm less small-signal gain | -1 to 1 | -0.18 | -0.26 | dB | ss_cold | met on the schematic |
-| Baseband offset, mean and 3 sigma | -40 to 40 | 29.8 | 30.4 | mV | ss_cold | met on the schematic |
-| Wake-up, release to READY and settling | at most 500 | 405.7 | 405.9 | ns | ss_cold | met on the schematic |
-| Power-down supply current | at most 5 | | 0.40 | uA | ff_hot | met on the schematic |
-| Active supply current | at most 16 | 12.4 | 12.4 | mA | tt | met on the schematic |
+| Conversion gain after wake-up, whole macro, tt | at least 10 | 18.69 | 18.69 | dB | tt | met, extracted core |
+| Conversion gain after wake-up, whole macro | at least 10 | 18.69 | 14.91 | dB | ss_hot | met, extracted core |
+| Conversion gain, core | at least 10 | 18.69 | 14.91 | dB | ss_hot | met, extracted core |
+| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.6 | -17.1 | dB | ff_hot | met, extracted core |
+| Gain at -20 dBm less small-signal gain | -1 to 1 | -0.14 | -0.21 | dB | ss_cold | met, extracted core |
+| Baseband offset, mean and 3 sigma | -40 to 40 | 12.7 | 12.7 | mV | tt | met, extracted core |
+| Wake-up, release to READY and settling | at most 500 | 405.7 | 405.9 | ns | ss_cold | met, extracted core |
+| Power-down supply current | at most 5 | | 0.41 | uA | ff_hot | met, extracted core |
+| Active supply current | at most 16 | 14.96 | 14.96 | mA | tt | met, extracted core |
 | Model against transistors | -1 to 1 | | | dB | | not built |
 | Sequencer bench failures, reset unknowns | 0 | | | | | not built |
 | Sequencer flow violations, slack | 0, at least 0 | | | | | not built |
 | IIP3 on the model (stretch) | at least -8 | | | dBm | | not built |
-| DSB noise figure, estimate from .noise (stretch) | at most 14 | 8.3 | 10.7 | dB | ss_hot | met on the schematic |
+| DSB noise figure, estimate from .noise (stretch) | at most 14 | 8.1 | 10.1 | dB | ss_hot | met, extracted core |
 
-The S11 figure at tt comes from `signoff sim signoff/gibmix.toml s11 --corner tt`
-on the same netlists, and the power-down current is bound at ff_hot only.
-The project adds five rows of its own: the CG gate-to-input ratio (0.042 at
-most, limit 0.05), the CG current at tt (1.515 mA, within 2% of 1.5 mA), the
-margin from the last settling to READY (197 ns at least), the last settling
-(209 ns at most, limit 350 ns) and the quad gate step at EN_LO (7.6 mV at most,
-limit 10 mV). What is not built or not met is
-listed in `signoff/pending`, which CI prints.
+The project's own rows, on the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| CG gate-to-input ratio (`cg_gate_grounded`) | at most 0.05 | 0.0433 | ff_hot |
+| CG current at tt (`cg_bias`) | 1.47 to 1.53 mA | 1.502 mA | tt |
+| Margin from the last settling to READY (`settled_before_ready`) | at least 0 | 188.4 ns | ss_cold |
+| Last settling (`settle_target`) | at most 350 ns | 217.6 ns | ss_cold |
+| Quad gate step at EN_LO (`lo_start_step`) | at most 10 mV | 8.1 mV | ss_cold |
+| RF pair Vds less Vdsat (`rf_pair_margin`) | at least 50 mV | 65.5 mV | ss_hot |
+| Gain at -3 dBm of LO less gain at 0 dBm (`lo_drive`) | -0.5 to 0.5 dB | -0.36 dB | ss_hot |
+
+`signoff run signoff/core.toml` judges `rfcore` alone and ends with SIGNOFF
+PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
+LVS match, and the conversion gain on the extraction at least 14.91 dB
+(ss_hot; 20.63 dB at ss_cold), with the blocks around the core on their
+schematics. The core's area from the LVS figure is 28,804 um2
+(167.5 um by 172 um).
+
+![rfcore, generated by scripts/layout_plot.py](doc/rfcore_layout.png)
+
+What is not built or not met is listed in `signoff/pending`, which CI prints.
+The crossing corners are recorded in `doc/crossings.rst`, and one figure
+there (the CG gate ratio at ff, 1.98 V, -40 C) is listed in the pending file.
 
 CPU time of one run of each testbench at tt (standby at ff_hot, offset one
-sample), from `signoff sim` under `/usr/bin/time`:
+sample of 30 run on 8 cores), on the extracted core, from `signoff sim` under
+`/usr/bin/time`:
 
 | Testbench | CPU | minutes set |
 |---|---|---|
-| conversion | 6 s | 4 |
-| compression | 11 s | 8 |
-| s11 | 1 s | 1 |
-| noise | 1 s | 1 |
-| offset | 3 s | 0.67 |
-| wakeup | 193 s | 12 |
-| standby | 66 s | 4 |
+| conversion | 30 s | 4 |
+| compression | 39 s | 8 |
+| s11 | 5 s | 1 |
+| noise | 5 s | 1 |
+| lo_drive | 40 s | 3 |
+| offset | 8 s | 0.67 |
+| wakeup | 8.5 min | 20 |
+| standby | 173 s | 8 |
 
-The whole of `.ci/run` took 261 s of wall time on 8 cores on a clean clone.
+The extraction made the transient benches three to five times slower than on
+the schematic, mostly through the separate fingers and coupling capacitors.
+In the clean-clone CI run the four wakeup runs took 11 minutes each in
+parallel with the rest. The whole of `.ci/run` took CI_WALL of wall time on
+8 cores on a clean clone.
+
+## Drawn core
+
+`rfcore` is drawn by four Magic Tcl scripts in `layout/`, one for each leaf
+and one that places and wires the three, using only the kit's device
+generators (`make layout` builds them into `build/layout`). The balun sits on
+the left with the RF input at its left edge. The gilbert cell is placed upside
+down to its right, so that RFP stays above RFN on both sides of their short
+mirror-image feeds. The LO entry (LOQP, LOQN) runs straight up from the quad
+gates to the top edge and crosses no RF or output wire. The loads are turned
+under the gilbert cell, so that OUTP and OUTN come down its centre line as a
+mirror-image pair into the load tracks.
+
+| Cell | Matching |
+|---|---|
+| gilbert | RF pair as 14 fingers of 10 um a side in drain-sharing pairs, ABABBAB D ABAABAB with dummies at both ends; quad as four 10 um units a device in two mirrored halves, an exact common centroid |
+| loads | RD1 RP1 RN1 RN2 RP2 RD2, two parallel 2.85 um by 4.66 um units a side; CP and CN banks as mirror images |
+| balun | CCP and CCN banks, and the RBP and RBN bias feeds, as mirror images about the RF centre line |
+
+The nets that benches probe inside the core (d_cg, d_cs, g_cg, rfp, rfn, xp,
+xn) are labelled in the top cell, so one probe name such as `xdut.xrf.xp`
+serves the schematic and the extraction. Two planted faults are caught on the
+extraction: `tests/faults/cg_mim_to_rf.patch` returns the CG gate MIMs to RF
+in the schematic and the drawing alike (s11 fails), and
+`tests/faults/lo_over_rf_banks.patch` brings the LO pair in from the left over
+the CCP and CCN banks, which LVS passes while the LO self-mixes into the
+offset (offset fails).
 
 ## Use
 
@@ -80,15 +136,19 @@ The tests, which CI runs through `.ci/run`:
 
     make check
 
-`make check` builds the sequencer netlist and the leaf cell netlists from
-source, runs the measurement tests, runs `signoff run signoff/gibmix.toml` and
-prints `signoff/pending`.
+`make check` builds the sequencer netlist, the leaf cell netlists and the
+drawn core from source, runs the measurement tests, runs `signoff run` on
+`signoff/core.toml` and `signoff/gibmix.toml`, and prints `signoff/pending`.
+
+Outside CI, `make crossings` runs the shortest benches at the crossing
+corners, `make offset-split` reruns the offset samples with one block
+mismatched at a time, and `make plot` redraws the picture of the core.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, with
-ngspice, xschem, Yosys (with read_slang) and the sky130A PDK under
-`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+ngspice, xschem, Magic, netgen, KLayout, Yosys (with read_slang) and the
+sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 While rows stand in `signoff/pending` the run ends with SIGNOFF OPEN.
 
 ## Layout of the repository
@@ -96,10 +156,11 @@ While rows stand in `signoff/pending` the run ends with SIGNOFF OPEN.
 | Path | Contents |
 |---|---|
 | xschem/ | The six leaf cells (balun, gilbert, loads, lo_buffer, bias, follower) |
-| spice/ | gibmix_core and gibmix, hand-written |
+| spice/ | rfcore, gibmix_core and gibmix, hand-written |
+| layout/ | Magic Tcl scripts of balun, gilbert, loads and rfcore |
 | rtl/ | The sequencer, gibmix_seq |
-| scripts/ | Synthesis of the sequencer and the writer of its SPICE netlist |
+| scripts/ | Synthesis of the sequencer, the writer of its SPICE netlist, the crossing and offset-split runs and the layout picture |
 | benches/ | The ngspice testbenches and the wake-up measurement |
-| signoff/ | The sign-off configuration, its locked limits and the pending list |
+| signoff/ | The sign-off configurations (gibmix, core), their locked limits and the pending list |
 | tests/ | Tests of the wake-up measurement and the planted faults |
-| doc/ | The design review table and the design failures |
+| doc/ | The design review table, the design failures, the crossing corners and the picture of the core |
