@@ -53,16 +53,16 @@ and of the project's own rows.
      - tt_rc_high
    * - s11_db
      - at most -8
-     - -23.5
-     - -10.1
-     - -22.6
-     - -22.6
+     - -23.3
+     - -10.0
+     - -22.3
+     - -22.4
    * - cg_gate_ratio
      - at most 0.05
-     - 0.0370
-     - **0.0502**
-     - 0.0404
-     - 0.0347
+     - 0.0325
+     - 0.0439
+     - 0.0354
+     - 0.0303
    * - gain_db
      - at least 10
      - 16.38
@@ -86,7 +86,7 @@ and of the project's own rows.
      - 156.8
      - 299.5
      - 135.0
-     - 195.9
+     - 196.0
    * - lo_drop_db
      - -0.5 to 0.5
      - -0.28
@@ -94,14 +94,15 @@ and of the project's own rows.
      - -0.21
      - -0.08
 
-One figure is missed: the CG gate-to-input ratio at ff_high_cold is 0.0502,
-over the 0.05 that the design review asks, while S11 there is -10.1 dB and
-meets its row. The fast, cold CG device carries 2.0 mA and has the largest
-Cgs against the 3.6 pF decoupling MIM. A larger MIM does not fit the balun's
-left column as drawn, so the case is listed in ``signoff/pending`` as
-``crossing_cg_gate_ratio`` until the balun is redrawn.
+Every figure is met. The S11 at ff_high_cold (-10.0 dB) is the closest to
+its limit, because the fast, cold CG device carries 2.0 mA and has the
+largest Cgs, and the input pole moves with it.
 
-An earlier run of the same target on the schematic netlists, before the core
-was drawn and the CG mirror was retuned, gave an S11 of -10.5 dB and a ratio
-of 0.049 at ff_high_cold, gains 0.24 to 0.58 dB higher than in the table,
-and margins and LO drops close to it.
+An earlier run of the same target on the extracted core, with four CG
+decoupling units (3.6 pF), read a CG gate-to-input ratio of 0.0502 at
+ff_high_cold, over the 0.05 that the design review asks (S11 -10.1 dB). A
+fifth 17 um unit was added to the balun (4.2 pF), which gives the table
+above. A first run on the schematic netlists, before the core was drawn and
+the CG mirror was retuned, gave an S11 of -10.5 dB and a ratio of 0.049 at
+ff_high_cold, gains 0.24 to 0.58 dB higher than in the table, and margins and
+LO drops close to it.

@@ -23,7 +23,7 @@ Findings on the plan
      - The CG gate hung on a mirror diode of about 1 kohm with no RF ground,
        so the gate followed the source and S11 fell to -4 to -7 dB.
      - blocks s11
-     - A 3.6 pF MIM from the CG gate to VSS inside the balun. The s11 bench
+     - A 4.2 pF MIM bank from the CG gate to VSS inside the balun. The s11 bench
        prints ``cg_gate_ratio``, held below 0.05 by the own row
        ``cg_gate_grounded`` at every corner. The planted fault
        ``cg_mim_to_rf`` returns that MIM to RF and must fail ``s11``.
@@ -202,6 +202,8 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
      - risks every row
      - ``make crossings`` runs s11, conversion, compression and lo_drive at
        ff 1.62 V 105 C, ff 1.98 V -40 C, and tt with low and with high
-       passives. The figures are in ``doc/crossings.rst``.
+       passives. The figures are in ``doc/crossings.rst``. The CG gate
+       ratio read 0.0502 at ff 1.98 V -40 C and was mended with a fifth
+       decoupling MIM unit (0.0439).
      - run once, recorded
 

@@ -213,34 +213,35 @@ cut at tt:
    :header-rows: 1
 
    * - Mismatch in
-     - Mean (mV)
-     - Sigma (mV)
+     - Sigma, first cut (mV)
+     - Sigma, new loads (mV)
    * - every block
-     - 2.10
-     - 9.24
+     - 9.24 (mean 2.10)
+     - 3.42 (mean 0.06)
    * - loads
-     - 1.68
      - 8.53
+     - 2.95
    * - gilbert
-     - 0.18
      - 1.61
+     - 1.37
    * - follower
-     - 0.02
+     - 1.43
      - 1.43
    * - lo_buffer
-     - 0.01
      - 0.03
+     - 0.05
    * - balun, bias
      - 0.00
      - 0.00
 
 The load pair was 2.85 um by 1.7 um a side, so its contact resistance
-dominated. Each load is now two parallel units of 2.85 um by 4.66 um, four
-times the area, drawn as RD1 RP1 RN1 RN2 RP2 RD2. The sigma fell to 3.42 mV
-(mean plus 3 sigma 10.3 mV) on the schematic at tt, and the offset row on the
-extracted core reads 12.7 mV at tt (sigma 4.1 mV). The split was run with
-``python3 scripts/offset_split.py --corner tt -j 3`` on the first cut's
-commit and on the schematic with the new loads.
+dominated. Each load is now two parallel units of 2.85 um by 4.66 um, drawn
+as RD1 RP1 RN1 RN2 RP2 RD2. The sigma fell to 3.42 mV (mean plus 3 sigma
+10.3 mV) on the schematic at tt, and the offset row on the extracted core
+reads 12.7 mV at tt (sigma 4.1 mV). The split was run with
+``python3 scripts/offset_split.py --corner tt`` on the first cut's commit
+and on the schematic with the new loads, before the quad was cut to four
+units.
 
 Quad centroid
 -------------
@@ -288,3 +289,13 @@ source. A wire over the 3 um RFP feed couples a few fF, which the offset row
 does not see. The planted slip crosses the CCP and CCN banks with a 4 um
 metal5 LO pair instead, which reads -62 mV at tt and -89 mV at ss_cold
 (mean plus 3 sigma, extracted).
+
+CG gate ratio at the fast, cold crossing
+----------------------------------------
+
+``make crossings`` on the extracted core read a CG gate-to-input ratio of
+0.0502 at ff, 1.98 V, -40 C, over the 0.05 of ``cg_gate_grounded`` (which runs
+only at the four signed-off corners). The CG device carries 2.0 mA there, and
+its Cgs against the 3.6 pF decoupling MIM sets the ratio. A fifth MIM unit of
+17 um was drawn right of the CCS cap (4.2 pF in all): 0.0439 at that corner
+and 0.0379 at ff_hot.

@@ -33,6 +33,7 @@ proc device {name gencell x y params {turn ""}} {
     switch $turn {
         mirror {sideways}
         rotate {clockwise 90}
+        anticlockwise {clockwise 270}
     }
     move to $x $y
     select cell $name
@@ -165,6 +166,16 @@ rect metal1 [expr {$sx + 3.35}] [expr {$sy + 5.16}] [expr {$sx + 3.5}] 60.8
 via via1 65.7 60.75 66.2 61.25
 via via2 65.7 60.75 66.2 61.25
 rect metal3 32.0 60.7 66.3 61.3
+
+# fifth cg unit right of ccs with its contacts turned up, wired to g_cg on
+# metal4 and to the cg bank's bottom plate on metal2, both across the rf bar
+device xcg5 sky130_fd_pr__cap_mim_m3_1 33.5 62.5 {w 17 l 17} anticlockwise
+rect metal4 46.0 47.0 47.0 63.2
+rect metal3 39.9 61.7 41.1 62.6
+via via2 40.1 61.75 40.9 62.15
+rect metal2 40.05 48.45 40.95 62.2
+rect metal3 40.0 48.4 41.0 49.0
+via via2 40.1 48.5 40.9 48.9
 
 # rbcs from the cs gate down to vb_cs
 set rbcs_x [expr {$sx + 4.615}]

@@ -92,7 +92,12 @@ N 2100 -530 2100 -560 {lab=g_cg}
 C {devices/lab_pin.sym} 2100 -560 0 1 {name=l_cg4_1 lab=g_cg}
 N 2100 -470 2100 -440 {lab=VSS}
 C {devices/lab_pin.sym} 2100 -440 0 1 {name=l_cg4_2 lab=VSS}
-T {3.6 pF as four 21 um units grounds the CG gate at RF, gate-to-input ratio under 0.05} 1680 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -500 0 0 {name=CG5 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+N 2200 -530 2200 -560 {lab=g_cg}
+C {devices/lab_pin.sym} 2200 -560 0 1 {name=l_cg5_1 lab=g_cg}
+N 2200 -470 2200 -440 {lab=VSS}
+C {devices/lab_pin.sym} 2200 -440 0 1 {name=l_cg5_2 lab=VSS}
+T {4.2 pF as four 21 um units and one 17 um unit grounds the CG gate at RF, gate-to-input ratio under 0.05} 1680 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 300 -150 2 1 {name=RCS
 W=5.73
