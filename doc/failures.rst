@@ -238,7 +238,7 @@ The load pair was 2.85 um by 1.7 um a side, so its contact resistance
 dominated. Each load is now two parallel units of 2.85 um by 4.66 um, drawn
 as RD1 RP1 RN1 RN2 RP2 RD2. The sigma fell to 3.42 mV (mean plus 3 sigma
 10.3 mV) on the schematic at tt, and the offset row on the extracted core
-reads 12.7 mV at tt (sigma 4.1 mV). The split was run with
+reads -10.2 mV at tt in the last clean-clone CI run. The split was run with
 ``python3 scripts/offset_split.py --corner tt`` on the first cut's commit
 and on the schematic with the new loads, before the quad was cut to four
 units.

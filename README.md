@@ -41,9 +41,9 @@ cells on their schematic netlists. The offset is the mean plus and minus
 | Conversion gain after wake-up, whole macro, tt | at least 10 | 18.69 | 18.69 | dB | tt | met, extracted core |
 | Conversion gain after wake-up, whole macro | at least 10 | 18.69 | 14.91 | dB | ss_hot | met, extracted core |
 | Conversion gain, core | at least 10 | 18.69 | 14.91 | dB | ss_hot | met, extracted core |
-| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.6 | -17.1 | dB | ff_hot | met, extracted core |
+| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.4 | -16.9 | dB | ff_hot | met, extracted core |
 | Gain at -20 dBm less small-signal gain | -1 to 1 | -0.14 | -0.21 | dB | ss_cold | met, extracted core |
-| Baseband offset, mean and 3 sigma | -40 to 40 | 12.7 | 12.7 | mV | tt | met, extracted core |
+| Baseband offset, mean and 3 sigma | -40 to 40 | -10.2 | -10.2 | mV | tt | met, extracted core |
 | Wake-up, release to READY and settling | at most 500 | 405.7 | 405.9 | ns | ss_cold | met, extracted core |
 | Power-down supply current | at most 5 | | 0.41 | uA | ff_hot | met, extracted core |
 | Active supply current | at most 16 | 14.96 | 14.96 | mA | tt | met, extracted core |
@@ -57,11 +57,11 @@ The project's own rows, on the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| CG gate-to-input ratio (`cg_gate_grounded`) | at most 0.05 | 0.0433 | ff_hot |
+| CG gate-to-input ratio (`cg_gate_grounded`) | at most 0.05 | 0.0379 | ff_hot |
 | CG current at tt (`cg_bias`) | 1.47 to 1.53 mA | 1.502 mA | tt |
-| Margin from the last settling to READY (`settled_before_ready`) | at least 0 | 188.4 ns | ss_cold |
-| Last settling (`settle_target`) | at most 350 ns | 217.6 ns | ss_cold |
-| Quad gate step at EN_LO (`lo_start_step`) | at most 10 mV | 8.1 mV | ss_cold |
+| Margin from the last settling to READY (`settled_before_ready`) | at least 0 | 181.0 ns | ss_cold |
+| Last settling (`settle_target`) | at most 350 ns | 224.9 ns | ss_cold |
+| Quad gate step at EN_LO (`lo_start_step`) | at most 10 mV | 8.3 mV | ss_cold |
 | RF pair Vds less Vdsat (`rf_pair_margin`) | at least 50 mV | 65.5 mV | ss_hot |
 | Gain at -3 dBm of LO less gain at 0 dBm (`lo_drive`) | -0.5 to 0.5 dB | -0.36 dB | ss_hot |
 
@@ -95,9 +95,9 @@ sample of 30 run on 8 cores), on the extracted core, from `signoff sim` under
 
 The LO pre-stage and the extraction made the transient benches three to five
 times slower than in the first cut (conversion took 6 s, wakeup 193 s).
-In the clean-clone CI run the four wakeup runs took 11 minutes each in
-parallel with the rest. The whole of `.ci/run` took CI_WALL of wall time on
-8 cores on a clean clone.
+In a clean-clone CI run the four wakeup runs took about 11 minutes each in
+parallel with the rest. The whole of `.ci/run` took 706 s of wall time (3,883 s of CPU) on 8 cores
+on a clean clone.
 
 ## Drawn core
 
