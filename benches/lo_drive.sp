@@ -33,8 +33,8 @@ Egp gate_p 0 xdut.xrf.rfp 0 1
 Edp drain_p 0 xdut.xrf.xp 0 1
 Egn gate_n 0 xdut.xrf.rfn 0 1
 Edn drain_n 0 xdut.xrf.xn 0 1
-XMp drain_p gate_p 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=140 nf=14 ad=20.3 as=23.2 pd=148.1 ps=169.3
-XMn drain_n gate_n 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=140 nf=14 ad=20.3 as=23.2 pd=148.1 ps=169.3
+XMp drain_p gate_p 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=140 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
+XMn drain_n gate_n 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=140 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 
 .save v(bbp) v(bbn) v(drain_p) v(drain_n) @m.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 10p 130n 0 10p
