@@ -96,8 +96,9 @@ sample of 30 run on 8 cores), on the extracted core, from `signoff sim` under
 The LO pre-stage and the extraction made the transient benches three to five
 times slower than in the first cut (conversion took 6 s, wakeup 193 s).
 In a clean-clone CI run the four wakeup runs took about 11 minutes each in
-parallel with the rest. The whole of `.ci/run` took 706 s of wall time (3,883 s of CPU) on 8 cores
-on a clean clone.
+parallel with the rest. The whole of `.ci/run` took 670 s of wall time on 8 cores on a clean clone
+beside the shared lock (706 s and 3,883 s of CPU in an earlier clean-clone
+run of the same figures).
 
 ## Drawn core
 
