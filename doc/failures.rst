@@ -241,7 +241,10 @@ as RD1 RP1 RN1 RN2 RP2 RD2. The sigma fell to 3.42 mV (mean plus 3 sigma
 reads -10.2 mV at tt in the last clean-clone CI run. The split was run with
 ``python3 scripts/offset_split.py --corner tt`` on the first cut's commit
 and on the schematic with the new loads, before the quad was cut to four
-units.
+units. ``make offset-split`` on the final schematic gives a sigma of 3.75 mV
+in all (loads 2.49 mV, follower 1.87 mV, gilbert 1.65 mV). The split runs on
+the schematic (``signoff sim --schematic``), because the extracted core is one
+flat cell.
 
 Quad centroid
 -------------

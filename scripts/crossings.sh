@@ -15,7 +15,7 @@ done | xargs -P 4 -n 2 sh -c 'signoff sim benches/crossings.toml "$0" --corner "
 
 for bench in $benches; do
     for corner in $corners; do
-        grep -h "^$bench $corner:" "$out/${bench}_$corner.log" || echo "$bench $corner: no figures"
+        grep -h "^$bench $corner:" "$out/${bench}_$corner.log" || echo "no figures: $bench at $corner" >> "$out/failed"
     done
 done
 if [ -f "$out/failed" ]; then

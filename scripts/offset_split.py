@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offset sigma with the mismatch of one block at a time, outside CI.
+"""Offset sigma with the mismatch of one block at a time, outside CI, on the schematic.
 
 The decks are the offset bench's own mismatch samples as signoff writes them
 (same seeds).  Each copy sets the kit's mismatch_factor to zero and gives it
@@ -23,7 +23,9 @@ def run_one(sample, block, out):
     deck = (sample / "run.sp").read_text()
     cells = (sample / "cells.spice").read_text()
     if block != "all":
-        deck = re.sub(r"^\.param mismatch_factor=1", ".param mismatch_factor=0", deck, flags=re.M)
+        deck, found = re.subn(r"^\.param mismatch_factor=1$", ".param mismatch_factor=0", deck, flags=re.M)
+        if not found:
+            raise SystemExit(f"no .param mismatch_factor=1 in {sample}/run.sp")
         cells, count = re.subn(rf"^(\.subckt {block} .*)$", r"\1 params: mismatch_factor=1", cells, flags=re.M)
         if count != 1:
             raise SystemExit(f"no .subckt {block} in {sample}/cells.spice")
@@ -46,7 +48,8 @@ def main():
     args = parser.parse_args()
     out = pathlib.Path(args.out) / args.corner
 
-    subprocess.run(["signoff", "sim", "signoff/gibmix.toml", "offset", "--corner", args.corner,
+    # the schematic, because the extracted core is one flat cell with no leaves to pick
+    subprocess.run(["signoff", "sim", "signoff/gibmix.toml", "offset", "--corner", args.corner, "--schematic",
                     "--out", str(out / "signoff")], check=True, stdout=subprocess.DEVNULL)
     samples = sorted((out / "signoff").glob(f"spec/offset/{args.corner}_sample_*"),
                      key=lambda p: int(p.name.rsplit("_", 1)[1]))
