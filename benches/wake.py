@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-LOGIC = ("pd", "ready", "en_lo")
+LOGIC = ("pd", "en_bias", "ready", "en_lo")
 SETTLING = ("tail_gilbert", "tail_cg", "tail_cs", "tail_lo", "tail_follower", "out_cm")
 QUAD = "quad_cm"
 
@@ -167,6 +167,9 @@ def measure(record, vdd, period, band, final_window):
     ready = crossing(times, record["ready"], threshold, rising=True, after=release)
     if ready is None:
         raise MeasurementError("no READY rise after PD release")
+    bias_enable = crossing(times, record["en_bias"], threshold, rising=True, after=release)
+    if bias_enable is None:
+        raise MeasurementError("no EN_BIAS rise after PD release")
     lo_enable = crossing(times, record["en_lo"], threshold, rising=True, after=release)
     if lo_enable is None:
         raise MeasurementError("no EN_LO rise after PD release")
@@ -209,6 +212,7 @@ def measure(record, vdd, period, band, final_window):
 
     return {
         "ready": ready - release,
+        "bias_enable": bias_enable - release,
         "settled": {name: moment - release for name, moment in settled.items()},
         "quad_step": max(steps),
     }
@@ -229,6 +233,7 @@ def report(result):
     settle_ns = result["settled"][latest] * 1e9
     margin_ns = ready_ns - settle_ns
     figure("settle_ns", settle_ns)
+    figure("settle_bias_ns", settle_ns - result["bias_enable"] * 1e9)
     figure("ready_margin_ns", margin_ns)
 
     # withhold the figure so that the row fails when a signal settles after READY

@@ -32,7 +32,7 @@ Xdut vdd 0 vdd_bb rf lop lon iref clk pd ready bbp bbn gibmix
 Cbbp bbp 0 2p
 Cbbn bbn 0 2p
 
-.save v(vdd) v(pd) v(ready) v(bbp) v(bbn) i(vdd) i(vbb) v(xdut.en_lo)
+.save v(vdd) v(pd) v(ready) v(bbp) v(bbn) i(vdd) i(vbb) v(xdut.en_bias) v(xdut.en_lo)
 + v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xrf.d_cg) v(xdut.xcore.xrf.d_cs)
 + v(xdut.xcore.xlo.c_p) v(xdut.xcore.xlo.c_n) v(xdut.xcore.loqp) v(xdut.xcore.loqn)
 .tran 10p 590n 0 10p
@@ -54,6 +54,7 @@ meas tran idd_ma avg isupply from=484n to=584n
 * tail currents as load drops, for the settling measurement
 let pd = v(pd)
 let ready = v(ready)
+let en_bias = v(xdut.en_bias)
 let en_lo = v(xdut.en_lo)
 let tail_gilbert = v(vdd)-(v(xdut.xcore.outp)+v(xdut.xcore.outn))/2
 let tail_cg = v(vdd)-v(xdut.xcore.xrf.d_cg)
@@ -67,6 +68,6 @@ let out_cm = (v(bbp)+v(bbn))/2
 let quad_cm = (v(xdut.xcore.loqp)+v(xdut.xcore.loqn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat pd ready en_lo tail_gilbert tail_cg tail_cs tail_lo tail_follower out_cm quad_cm
+wrdata wakeup.dat pd en_bias ready en_lo tail_gilbert tail_cg tail_cs tail_lo tail_follower out_cm quad_cm
 .endc
 .end

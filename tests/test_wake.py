@@ -28,6 +28,7 @@ STEP = 20e-12
 RELEASE = 20e-9
 END = 620e-9
 READY = RELEASE + 406e-9
+BIAS_ENABLE = RELEASE + 63.5e-9
 LO_ENABLE = RELEASE + 200e-9
 SETTLING = ("tail_gilbert", "tail_cg", "tail_cs", "tail_lo", "tail_follower", "out_cm")
 
@@ -98,6 +99,7 @@ def quad_common_mode(step, base=0.9):
 def standard_columns():
     columns = {
         "pd": edge(RELEASE, rising=False),
+        "en_bias": edge(BIAS_ENABLE, rising=True),
         "ready": edge(READY, rising=True),
         "en_lo": edge(LO_ENABLE, rising=True),
         "quad_cm": quad_common_mode(0.012),
@@ -210,6 +212,16 @@ class WakeBench(unittest.TestCase):
                 self.assert_near_ns(figures[f"settle_{earlier}_ns"], 150e-9)
                 self.assertEqual(figures["settle_ns"], figures[f"settle_{later}_ns"])
 
+    def test_settle_from_bias_enable(self):
+        for bias_enable in (63.5e-9, 95e-9):
+            with self.subTest(bias_enable=bias_enable):
+                figures, _ = self.measure({
+                    "en_bias": edge(RELEASE + bias_enable, rising=True),
+                    "tail_cs": settling_at(0.5, RELEASE + 240e-9),
+                })
+                self.assert_near_ns(figures["settle_bias_ns"], 240e-9 - bias_enable)
+                self.assertAlmostEqual(figures["settle_ns"] - figures["settle_bias_ns"], bias_enable * 1e9, delta=0.01)
+
     # wake against ready
 
     def test_ready_after_settling(self):
@@ -286,6 +298,10 @@ class WakeBench(unittest.TestCase):
     def test_no_ready_rise(self):
         write_record(self.path, {"ready": lambda time: 0.0}, end=150e-9)
         self.assertIn("READY", self.assert_fails(self.path))
+
+    def test_no_bias_enable(self):
+        write_record(self.path, {"ready": edge(RELEASE + 60e-9, rising=True), "en_bias": lambda time: 0.0}, end=150e-9)
+        self.assertIn("EN_BIAS", self.assert_fails(self.path))
 
     def test_no_lo_enable(self):
         write_record(self.path, {"ready": edge(RELEASE + 60e-9, rising=True), "en_lo": lambda time: 0.0}, end=150e-9)
