@@ -59,9 +59,16 @@ test:
 conversion: all
 	signoff sim signoff/gibmix.toml conversion --corner tt
 
-# picture of the drawn core for the docs, generated and committed
-plot: layout
+# pictures of the drawn core and the datasheet plots, generated and committed,
+# the plots from their own simulations outside CI
+PLOT_VENV   := build/plot-venv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+
+plot: all
 	$(PYTHON_EXE) scripts/layout_plot.py
+	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  (python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install matplotlib)
+	$(PLOT_PYTHON) scripts/datasheet_plots.py
 
 # outside CI: offset sigma with one block mismatched at a time
 offset-split: all

@@ -188,6 +188,67 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        schematic and in the balun's layout script alike, so LVS still
        matches, and ``spec:s11`` must fail on the extraction.
      - covered
+   * - R15
+     - A model split at balun, gilbert and follower names cells that the
+       configuration no longer lists once ``rfcore`` is drawn, and would fit
+       schematics against an extraction.
+     - blocks model_agreement
+     - The model bench lists rfcore, lo_buffer, bias and follower in its
+       ``cell``. G_rfcore is read at OUTP and OUTN of the extracted core,
+       driven by the LO buffer and bias tree and loaded by the follower.
+       G_follower comes from an AC run of the follower alone, driven through
+       the core's output impedance from an AC run of the core and loaded by
+       2 pF. The whole core's gain at BB_P and BB_N, from a separate
+       transient, is what the model is compared with (row
+       ``model_agreement``, every corner).
+     - covered
+   * - R16
+     - A model that waits for READY, or takes its delay from ``wake_ns``,
+       compares READY with itself, and READY moves by about 30 ns with the
+       PD phase.
+     - check cannot fail
+     - ``gibmix_model`` has the core's ports (EN_BIAS, EN_LO) and settles a
+       fixed delay after EN_BIAS. The wakeup bench prints
+       ``settle_bias_ns``, held to 250 ns by the own row
+       ``settle_from_bias`` at every corner. The sequencer bench
+       (``benches/seq_tb.sv``, bench ``logic``) runs the model with that
+       250 ns delay, releases PD at 23 phases of the clock, and checks READY
+       at least 250 ns after EN_BIAS and the model's output settled at READY
+       (row ``sequencer_bench``). The reset test
+       (``benches/seq_reset_tb.sv``) counts unknown outputs after reset
+       (row ``sequencer_reset``).
+     - covered
+   * - R17
+     - A circuit slip moves the block runs and the whole core alike, so the
+       agreement row never catches it, and iip3 gates nothing.
+     - fault cannot be caught
+     - Own rows on the model's conversion gain (``model_gain``, at least
+       10 dB) and on its gain at -20 dBm less its small-signal gain
+       (``model_compression``, within 1 dB) at every corner. The planted
+       fault ``follower_tail_starved.patch`` shrinks each follower tail to
+       one 1 um finger, which slews at the -20 dBm swing, and must fail
+       ``model_compression``.
+     - covered
+   * - Logic fault
+     - READY counted from the PD release rather than from EN_BIAS comes
+       before the analog path has settled.
+     - risks wake
+     - ``ready_from_release.patch`` compares the count with READY_DELAY - 4,
+       so READY rises 218.75 ns after EN_BIAS. ``spec:sequencer_bench``
+       must fail.
+     - covered
+   * - Flow
+     - The sequencer was never placed and routed or timed on the kit's
+       cells.
+     - risks the sequencer
+     - ``scripts/flow_seq.sh`` runs the kit's stock OpenROAD flow (sky130hd,
+       ``flow/config.mk`` and ``flow/constraint.sdc``) with the slow and
+       fast Liberty and a 5% derate, then times the final layout one corner
+       at a time. It prints ``violations`` (routing and antenna violations,
+       slew, capacitance and fanout, KLayout DRC; row
+       ``sequencer_routed``) and ``slack_ns``, the worst setup or hold slack
+       (row ``sequencer_slack``).
+     - covered
    * - Layout fault
      - An LO entry pair drawn as a mirror image can still pass one RF
        input each, which leaks the LO into the RF pair differentially.

@@ -302,3 +302,62 @@ only at the four signed-off corners). The CG device carries 2.0 mA there, and
 its Cgs against the 3.6 pF decoupling MIM sets the ratio. A fifth MIM unit of
 17 um was drawn right of the CCS cap (4.2 pF in all): 0.0439 at that corner
 and 0.0379 at ff_hot.
+
+Two tones in one source
+-----------------------
+
+The first model bench fitted the baseband pole from one RF source written
+with two ``sin`` terms (10 and 50 MHz from the LO). ngspice keeps only the
+last term, so the 10 MHz tone was missing and the pole fit read a gain that
+rose 100 dB with frequency. Each tone is now its own source in series.
+
+One tanh parameter for the compression curve
+--------------------------------------------
+
+Attempt 1 fitted ``y = A tanh(x/A)`` alone to the whole core's compression at
+-40 to -10 dBm. It fitted tt, ss_hot and ff_hot within 0.03 dB, but at
+ss_cold the transistor curve bends from -0.81 dB at -15 dBm to -4.77 dB at
+-10 dBm, a clip at the output, and the single tanh traded the low levels for
+that point: -0.61 dB at -20 dBm against -0.21 dB on the transistors, and an
+IIP3 of -8.65 dBm from the model (model bench at ss_cold, extracted core).
+Attempt 2 followed the tanh with a Rapp limit of order 3 (two parameters),
+refitted in Python to the same ss_cold levels: still 0.15 dB rms, with
+-0.06 dB at -20 dBm. Attempt 3, the
+model now in ``model/gibmix_model.sv``, uses a Rapp limit of order 8 after
+the tanh. Refitted the same way it is within 0.05 dB rms at every corner,
+and the model bench at ss_cold then gave -0.13 dB at -20 dBm and an IIP3 of
+-1.94 dBm.
+
+Compression fit stuck in a valley
+---------------------------------
+
+A pattern search along log A and log L stopped short of a known answer
+(soft 1.0 V, clip 0.3 V, returned as 0.73 V and 3.2 V), because where the
+clip is reached the error valley runs across both axes. The fit now runs
+Nelder-Mead from the three best points of a 33 by 33 grid. The unit test
+with that answer (``tests/test_fit.py``) stays in.
+
+LO path settling read with the LO at rest
+-----------------------------------------
+
+The first settling run stepped EN_BIAS and EN_LO with the LO source at rest
+and read the LO buffer current from its load drop. The dummy pair carries
+the same tail on the same loads until EN_LO, so the drop never moves and
+the LO path read 0 ns. The LO path is now read from a separate run with the
+LO on: the LO swing at the quad gates, one LO period at a time, from EN_LO
+(6.1 ns at tt).
+
+ngspice variable in a file name
+-------------------------------
+
+``wrdata core_level_$level.dat`` in a ``foreach`` loop stopped with
+"level.dat: no such variable", because ngspice reads the dot as part of the
+name. The name is now written ``core_level_{$level}.dat``. The bench caught
+it, because it fails on any ``error`` line in an ngspice log.
+
+ABC period from the SDC text
+----------------------------
+
+The first flow run synthesised the sequencer with no clock period for ABC:
+the flow reads the period from the SDC text and found the name ``$period``.
+``flow/config.mk`` now sets ``ABC_CLOCK_PERIOD_IN_PS`` to 31250.

@@ -1,0 +1,382 @@
+Gibmix datasheet
+================
+
+Gibmix is a 2.4 GHz zero-IF double-balanced downconversion mixer, a hard
+macro for the receiver of a wireless microcontroller in SKY130 at 1.8 V. It
+converts a single-ended RF input from a 50 ohm source to a differential
+baseband output that drives 2 pF of filter input on each side. A power-up
+sequencer clocked at 32 MHz takes it out of power-down in a fixed order and
+raises READY once the bias and the LO path have settled.
+
+Features
+--------
+
+- Conversion gain of at least 14.9 dB from -40 to 105 C and 1.62 to 1.98 V
+  (18.7 dB typical).
+- Input match better than -16.9 dB from 2.3 to 2.5 GHz at every corner, with
+  a 20 nH coil to VSS.
+- Double-balanced Gilbert core: LO and RF feedthrough cancel at the baseband
+  output, and the offset is within 10.3 mV (mean plus and minus 3 sigma)
+  without trim.
+- Limiting LO buffer: the gain moves by less than 0.36 dB when the LO falls
+  from 0 to -3 dBm.
+- 14.96 mA active at 1.8 V, 0.41 uA in power-down at 1.98 V and 105 C.
+- READY 406 ns after the release of PD, at least 181 ns after the last bias
+  current has settled.
+- A real-number SystemVerilog model (``model/gibmix_model.sv``), fitted at
+  each corner, within 0.05 dB of the transistors.
+
+Block diagram
+-------------
+
+::
+
+                coil (lumped, 20 nH, Q 5.7, outside the drawn core)
+                  |
+    RF_IN ---+----+--> balun ==RFP/RFN==> gilbert ==OUTP/OUTN==> follower ==> BB_P, BB_N
+                       (CG + CS)          (RF pair + quad)  |      (VDD_BB)
+    LO_P, LO_N ------> lo_buffer ==LOQP/LOQN==> quad gates  loads (res_high_po, MIM)
+    IREF ------------> bias ---> VB_* lines to every block
+    CLK, PD ---------> gibmix_seq ---> EN_BIAS, EN_LO --> bias, lo_buffer;  READY
+
+The common-gate device of the balun sets the 50 ohm input match and the
+common-source device gives the antiphase RF. The RF pair drives the
+switching quad, whose gate common mode is set by a replica so that the RF
+pair stays in saturation. The balun, the Gilbert core and its loads form
+``rfcore``, the drawn core. The LO buffer, the bias tree and the followers
+are schematic blocks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - Core supply, 1.62 to 1.98 V
+   * - VDD_BB
+     - supply
+     - Follower drains, at the VDD voltage
+   * - RF_IN
+     - input
+     - Single-ended RF, 2.3 to 2.5 GHz, from a DC-blocked 50 ohm source.
+       The coil to VSS holds it at 0 V DC
+   * - LO_P, LO_N
+     - input
+     - LO, 0 dBm available into 100 ohm differential
+   * - IREF
+     - input
+     - 100 uA reference current into the pin
+   * - CLK
+     - input
+     - 32 MHz clock, which may run in power-down
+   * - PD
+     - input
+     - Power-down, active high, asynchronous to CLK
+   * - READY
+     - output
+     - High once the bias and the LO path have settled
+   * - BB_P, BB_N
+     - output
+     - Differential baseband, each side loaded by 2 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD and VDD_BB
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - RF frequency
+     - 2.3
+     - 2.45
+     - 2.5
+     - GHz
+   * - LO power into 100 ohm differential
+     - -3
+     - 0
+     -
+     - dBm
+   * - Reference current
+     -
+     - 100
+     -
+     - uA
+   * - Clock
+     -
+     - 32
+     -
+     - MHz
+   * - Baseband load, each side
+     -
+     - 2
+     -
+     - pF
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from one run of ``signoff run signoff/gibmix.toml`` in
+``.ci/run`` on a clean clone of the commit that added this datasheet. Min
+and max are over the four signed-off corners: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, high R and C), ss_hot (1.62 V, 105 C, low R, high C) and
+ff_hot (1.98 V, 105 C, low R and C). Typ is tt. The source column gives the
+netlist: E is the extracted ``rfcore`` (capacitance only) with the LO
+buffer, bias tree and followers on their schematics, E+S adds the
+sequencer's kit cells on their SPICE netlists, and M is the real-number
+model fitted at that corner. RF is 10 MHz above a 2.45 GHz LO at 0 dBm, and
+RF powers are available powers from 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 8 8 8 6 6 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Bench
+   * - Conversion gain
+     - RF -40 dBm, from the available RF voltage to the differential
+       baseband
+     - 14.91
+     - 18.69
+     - 20.63
+     - dB
+     - E
+     - conversion
+   * - Conversion gain after wake-up
+     - whole macro, one IF period from 78 ns after READY
+     - 14.91
+     - 18.69
+     - 20.63
+     - dB
+     - E+S
+     - wakeup
+   * - Gain at -20 dBm less small-signal gain
+     - RF -20 and -40 dBm
+     - -0.21
+     - -0.14
+     - -0.11
+     - dB
+     - E
+     - compression
+   * - Input return loss S11, worst in band
+     - 2.3 to 2.5 GHz
+     - -23.39
+     - -22.42
+     - -16.93
+     - dB
+     - E
+     - s11
+   * - Gain at -3 dBm of LO less gain at 0 dBm
+     -
+     - -0.36
+     - -0.12
+     - -0.05
+     - dB
+     - E
+     - lo_drive
+   * - Output offset, mean minus and plus 3 sigma
+     - LO on, no RF, 30 mismatch samples, tt and ss_cold only
+     - -10.24
+     - -10.24, +9.01
+     - +9.01
+     - mV
+     - E
+     - offset
+   * - IIP3
+     - two tones 10 and 11 MHz from the LO, -30 dBm each
+     - -2.91
+     - -2.26
+     - -1.20
+     - dBm
+     - M
+     - model
+   * - Noise figure, double sideband
+     - estimate from .noise, quad at its balanced point
+     - 13.83
+     - 14.42
+     - 15.88
+     - dB
+     - E
+     - noise
+   * - Baseband pole
+     - fitted from the gain at 10 and 50 MHz
+     - 168.7
+     - 206.8
+     - 256.4
+     - MHz
+     - M
+     - model
+   * - Supply current, active
+     - READY high, without IREF and the LO source, tt only
+     -
+     - 14.96
+     -
+     - mA
+     - E+S
+     - wakeup
+   * - Supply current, power-down
+     - CLK and LO running, ff_hot only
+     -
+     -
+     - 0.41
+     - uA
+     - E+S
+     - standby
+   * - PD release to READY
+     - PD released 1 ns after a CLK edge
+     - 405.54
+     - 405.66
+     - 405.94
+     - ns
+     - E+S
+     - wakeup
+   * - EN_BIAS to the last current settled within 2%
+     - tails and output common mode
+     - 85.6
+     - 105.5
+     - 131.3
+     - ns
+     - E+S
+     - wakeup
+   * - READY less the last settling
+     -
+     - 181.0
+     - 206.9
+     - 226.8
+     - ns
+     - E+S
+     - wakeup
+
+The model's conversion gain, assembled from the block runs, is 14.94 dB at
+ss_hot, 18.72 dB at tt and 20.68 dB at ss_cold, and lies within 0.027 to
+0.049 dB of the transistors at every corner. Its gain at -20 dBm less its
+small-signal gain is -0.17 to -0.11 dB.
+
+The noise figure is an estimate and a pessimistic one. ngspice has no
+periodic noise analysis, so the quad is held at its balanced point, where
+its noise is largest, and its own noise at 2.45 GHz is counted in the front
+term as well as at the baseband output. Noise folded from the LO harmonics,
+LO buffer noise near the carrier and mismatch are left out.
+
+Power-down and wake-up
+----------------------
+
+While PD is high the sequencer's registers are cleared, its clock is held
+off by a latch clock gate, EN_BIAS and EN_LO are low, and the bias tree
+turns every mirror off. The supply current is then 0.41 uA at 1.98 V and
+105 C, with CLK and the LO running.
+
+PD is asynchronous to CLK. Its release passes two synchronising registers,
+so EN_BIAS rises on the third gated clock edge after the release. EN_LO
+follows two cycles later (62.5 ns), which steers the LO buffer tail from a
+dummy pair into the signal pair without a step at the quad gates (at most
+8.3 mV). READY rises ten cycles after EN_BIAS (312.5 ns), so it comes at
+most 13 cycles (406.25 ns) after the release. The bias currents and the
+output common mode are within 2% of final at most 131.3 ns after EN_BIAS at
+every corner, so READY has at least 181 ns of margin. Asserting PD in the
+middle of a wake-up clears every output at once, and a later release starts
+the sequence again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Event
+     - Time
+     - Condition
+   * - EN_BIAS
+     - third gated CLK edge
+     - after the PD release
+   * - EN_LO
+     - EN_BIAS + 62.5 ns
+     - two cycles
+   * - READY
+     - EN_BIAS + 312.5 ns
+     - ten cycles, at most 406.25 ns after the release
+
+The sequencer (``rtl/gibmix_seq.sv``) is 43 kit cells and 30 tap cells
+(529 um2) after the stock OpenROAD flow on sky130hd. The routed layout has no violation, and its worst
+slack with a 5% derate is 0.154 ns (hold, at the fast corner); the worst
+setup slack is 12.36 ns at the slow corner (``flow`` bench). The
+self-checking sequencer bench around the model (``logic`` bench, PD released
+at 23 phases of the clock) and the reset test pass with no failure and no
+unknown output.
+
+Area
+----
+
+The drawn core ``rfcore`` (balun, Gilbert core and loads) is 167.5 um by
+172 um, 28,804 um2. The LO buffer, the bias tree and the followers are not
+drawn yet, and the sequencer's flow uses a 60 um by 60 um die, so the area
+of the whole macro is not known.
+
+Not met and not built
+---------------------
+
+- The double-sideband noise figure estimate is 14.42 dB at tt, 15.88 dB at
+  ss_hot and 15.44 dB at ff_hot, over the 14 dB of its stretch row (13.83 dB
+  at ss_cold). The row gates nothing. The quad at its balanced point sets
+  97% of the baseband output noise, so a time-varying noise analysis would
+  read lower, but none has been run.
+- The LO buffer, the bias tree and the followers are simulated from their
+  schematics with estimated wire capacitances. They are not drawn.
+- The offset has no trim.
+- The I/Q pair with a divide-by-two LO is later work.
+
+Curves
+------
+
+The curves are generated by ``scripts/datasheet_plots.py`` (``make plot``)
+and committed. Each comes from ``signoff sim`` on the extracted ``rfcore``
+with the LO buffer, bias tree and followers on their schematics.
+
+.. figure:: plots/gain_lo_power.png
+
+   Conversion gain against LO power, RF -40 dBm 10 MHz above the LO, at tt
+   and ss_hot (``signoff sim benches/plots.toml gain_lo``). From 0 to
+   -6 dBm of LO the gain falls 0.39 dB at tt and 1.10 dB at ss_hot.
+
+.. figure:: plots/s11.png
+
+   S11 against frequency at the four corners
+   (``signoff sim benches/plots.toml s11_sweep``).
+
+.. figure:: plots/compression.png
+
+   Gain against RF level less the gain at -40 dBm at tt, transistor points
+   and the fitted model (``signoff sim signoff/gibmix.toml model``). The
+   input 1 dB compression point is about -12.2 dBm on the transistors,
+   interpolated between -15 and -10 dBm, and -11.4 dBm on the model.
+
+.. figure:: plots/wakeup.png
+
+   Wake-up of the whole macro with its sequencer at tt, PD released 1 ns
+   after a CLK edge (``signoff sim signoff/gibmix.toml wakeup``). The
+   currents and the output common mode are averaged over each LO period
+   and divided by their final values.
