@@ -116,7 +116,10 @@ The model bench (`benches/model.py`, bench `model`) simulates at each corner:
 model then runs in Icarus (`benches/model_tb.sv`), and the bench prints the
 model's gain less the whole core's gain, the model's own gain and
 compression, and its IIP3 from tones 10 and 11 MHz from the LO. The fitting
-code has its tests in `tests/test_fit.py`.
+code has its tests in `tests/test_fit.py`. The offset's mismatch sigma is a
+parameter of the model (`OFFSET_SIGMA_V`, drawn once with `SEED`). The model
+bench leaves it at zero and takes only the nominal offset, because the
+offset bench's 30 mismatch samples give the figure.
 
 ## Sequencer
 
@@ -163,9 +166,10 @@ sample of 30), on the extracted core, from `signoff sim` under `time`:
 | logic | 4.5 s | 1 |
 | flow | 160 s (about 138 s of wall time) | 10 |
 
-The whole of `.ci/run` took 20 min 0 s of wall time and 6,508 s of CPU on
-8 cores on a clean clone, with another simulation job sharing the machine.
-The four fault runs took 272 s of it.
+The whole of `.ci/run` took 16 min 55 s of wall time and 6,049 s of CPU on
+8 cores on a clean clone, of which the four fault runs took 232 s. Its
+figures were the same as those of an earlier clean-clone run of the same
+product, which took 20 min 0 s with another simulation job on the machine.
 
 ## Drawn core
 
