@@ -6,7 +6,7 @@ class FitError(Exception):
     pass
 
 
-def read_columns(path, names):
+def read_columns(path, names, scale="time"):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -16,11 +16,11 @@ def read_columns(path, names):
         raise FitError(f"{path} is empty")
 
     header = lines[0]
-    for name in ("time",) + tuple(names):
+    for name in (scale,) + tuple(names):
         if header.count(name) != 1:
             raise FitError(f"{path}: column {name} appears {header.count(name)} times")
 
-    columns = {name: [] for name in ("time",) + tuple(names)}
+    columns = {name: [] for name in (scale,) + tuple(names)}
     for number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(header):
             raise FitError(f"{path}:{number}: {len(fields)} fields where the header names {len(header)}")
@@ -33,11 +33,11 @@ def read_columns(path, names):
         for name in columns:
             columns[name].append(values[header.index(name)])
 
-    times = columns["time"]
-    if len(times) < 3:
-        raise FitError(f"{path}: only {len(times)} rows")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise FitError(f"{path}: time does not rise on every row")
+    steps = columns[scale]
+    if len(steps) < 3:
+        raise FitError(f"{path}: only {len(steps)} rows")
+    if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise FitError(f"{path}: {scale} does not rise on every row")
     return columns
 
 

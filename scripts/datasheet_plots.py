@@ -156,25 +156,10 @@ def simulate(runs):
 
 # data
 def read_table(path, names):
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if not rows:
-        raise PlotError(f"{path} is empty")
-    header = rows[0]
-    for name in names:
-        if header.count(name) != 1:
-            raise PlotError(f"{path}: column {name} appears {header.count(name)} times")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(rows[1:], 2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a row of numbers")
-        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path}:{number}: wrong number of fields or a value that is not finite")
-        for name in names:
-            columns[name].append(values[header.index(name)])
-    return columns
+    try:
+        return fit.read_columns(path, names[1:], scale=names[0])
+    except fit.FitError as error:
+        raise PlotError(str(error))
 
 
 def agree(label, computed, printed, tolerance):

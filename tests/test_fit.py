@@ -172,6 +172,12 @@ class RecordTest(unittest.TestCase):
         record = fit.read_columns(self.write("time a b\n0 1 2\n1e-9 3 4\n2e-9 5 6\n"), ("b",))
         self.assertEqual(record["b"], [2.0, 4.0, 6.0])
 
+    def test_other_scale(self):
+        record = fit.read_columns(self.write("frequency s11_db\n2e9 -26\n2.1e9 -25\n2.2e9 -24\n"), ("s11_db",), scale="frequency")
+        self.assertEqual(record["frequency"], [2e9, 2.1e9, 2.2e9])
+        with self.assertRaises(FitError):
+            fit.read_columns(self.write("frequency s11_db\n2e9 -26\n2.1e9 -25\n2.2e9 -24\n"), ("s11_db",))
+
     def test_missing_file(self):
         with self.assertRaises(FitError):
             fit.read_columns(os.path.join(self.folder, "none.dat"), ("a",))
