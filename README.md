@@ -166,10 +166,10 @@ sample of 30), on the extracted core, from `signoff sim` under `time`:
 | logic | 4.5 s | 1 |
 | flow | 160 s (about 138 s of wall time) | 10 |
 
-The whole of `.ci/run` took 16 min 55 s of wall time and 6,049 s of CPU on
-8 cores on a clean clone, of which the four fault runs took 232 s. Its
-figures were the same as those of an earlier clean-clone run of the same
-product, which took 20 min 0 s with another simulation job on the machine.
+The whole of `.ci/run` took 18 min 20 s of wall time and 6,543 s of CPU on
+8 cores on a clean clone, of which the four fault runs took 262 s. Two
+earlier clean-clone runs gave the same figures in 16 min 55 s, and in
+20 min 0 s with another simulation job on the machine.
 
 ## Drawn core
 
