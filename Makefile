@@ -3,13 +3,16 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_DIR   := build/seq
 NET_DIR   := build/xschem
 LAY_DIR   := build/layout
+EXT_DIR   := build/extracted
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES    := balun gilbert loads lo_buffer bias follower
 CORE_LEAVES := balun gilbert loads
+BLOCKS    := rfcore lo_buffer bias follower
+CONFIGS   := core lo_buffer bias follower
 
-.PHONY: all seq schematics layout plot test check conversion offset-split crossings clean
+.PHONY: all seq schematics layout extracted plot test check conversion offset-split crossings clean
 
-all: seq schematics layout
+all: seq schematics layout extracted
 
 # sequencer as kit cells
 seq: $(SEQ_DIR)/gibmix_seq.spice
@@ -35,9 +38,10 @@ $(NET_DIR)/%.spice: xschem/%.sch xschem/%.sym
 	sed -i '/^\*\* sch_path:/d' $@
 	grep -q '^\.subckt $* ' $@
 
-# drawn core: three leaves from the kit's device generators, then rfcore
+# drawn blocks from the kit's device generators: rfcore from its three leaves,
+# then the LO buffer, the bias tree and the followers
 # magic exits 0 after a Tcl error, so each rule checks for its cell
-layout: $(LAY_DIR)/rfcore.mag
+layout: $(BLOCKS:%=$(LAY_DIR)/%.mag)
 
 $(LAY_DIR)/%.mag: layout/%.tcl
 	mkdir -p $(LAY_DIR)
@@ -49,6 +53,14 @@ $(LAY_DIR)/rfcore.mag: layout/rfcore.tcl $(CORE_LEAVES:%=$(LAY_DIR)/%.mag)
 	mkdir -p $(LAY_DIR)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAY_DIR)/rfcore.log 2>&1
+	test -f $@
+
+# each drawn block extracted, as the neighbour that the other blocks'
+# configurations simulate
+extracted: $(BLOCKS:%=$(EXT_DIR)/%.spice)
+
+$(EXT_DIR)/%.spice: $(LAY_DIR)/%.mag $(NET_DIR)/%.spice signoff/gibmix.toml
+	signoff extract signoff/gibmix.toml $*
 	test -f $@
 
 # measurement tests
@@ -78,12 +90,22 @@ offset-split: all
 crossings: all
 	scripts/crossings.sh
 
-# everything CI runs
+# everything CI runs: the four drawn blocks side by side on two cores each,
+# then the whole macro
 check: all test
-	signoff run signoff/core.toml; core=$$?; \
-	signoff run signoff/gibmix.toml; gibmix=$$?; \
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	  (signoff run -j 2 signoff/$$config.toml > build/logs/$$config.log 2>&1; \
+	   echo $$? > build/logs/$$config.status) & \
+	done; wait
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  cat build/logs/$$config.log; echo; \
+	  test "$$(cat build/logs/$$config.status)" = 0 || failed=1; \
+	done; \
+	signoff run signoff/gibmix.toml || failed=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
-	test $$core -eq 0 -a $$gibmix -eq 0
+	test $$failed -eq 0
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Gibmix LO drive and RF pair drain margin, LO at 0 and -3 dBm
+Gibmix LO drive, LO balance and RF pair drain margin, LO at 0 and -3 dBm
 .include $ROOT/spice/gibmix_core.spice
 
 .param prf=-40 flo=2.45e9 fif=10e6
@@ -36,7 +36,7 @@ Edn drain_n 0 xdut.xrf.xn 0 1
 XMp drain_p gate_p 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=140 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 XMn drain_n gate_n 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=140 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 
-.save v(bbp) v(bbn) v(drain_p) v(drain_n) @m.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(bbp) v(bbn) v(drain_p) v(drain_n) v(xdut.loqp) v(xdut.loqn) @m.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 10p 130n 0 10p
 
 .control
@@ -59,6 +59,21 @@ if mn < mp
   let margin = mn
 end
 echo "rf_margin_mv = $&margin"
+
+* LO balance at the quad gates: the common mode at the LO frequency against the
+* differential drive, over 73 whole LO periods
+let lo_cm = (v(xdut.loqp)+v(xdut.loqn))/2
+let lo_dm = v(xdut.loqp)-v(xdut.loqn)
+let cm_c = lo_cm*cos(2*pi*2.45e9*time)
+let cm_s = lo_cm*sin(2*pi*2.45e9*time)
+let dm_c = lo_dm*cos(2*pi*2.45e9*time)
+let dm_s = lo_dm*sin(2*pi*2.45e9*time)
+meas tran cm_i integ cm_c from=100n to=129.795918n
+meas tran cm_q integ cm_s from=100n to=129.795918n
+meas tran dm_i integ dm_c from=100n to=129.795918n
+meas tran dm_q integ dm_s from=100n to=129.795918n
+let balance = 100*sqrt(cm_i^2+cm_q^2)/sqrt(dm_i^2+dm_q^2)
+echo "lo_balance_pct = $&balance"
 
 * -3 dBm
 alterparam plo=-3

@@ -411,3 +411,45 @@ uneven time steps varied slowly (0.37 rad a step) and beat with the LO
 ripple, which biased every LO-period average; they had passed at the old
 20 ns release only by alignment. The step pattern now varies by 2.1 rad a
 step, and the tests pass at every phase.
+
+LO buffer loads at 0.5 um
+-------------------------
+
+Drawn at 0.5 um, RLP, RLN and RT came out with a 0.34 um body, which Magic's
+full rules refuse (poly.1a asks 0.35 um), while 0.51 um in the drawing alone
+fails LVS's 1% size check. As for the balun's loads, the three resistors are
+now 0.51 um long in the schematic and the drawing. The load of 200 ohm moves
+by 0.6%.
+
+Generator cells overwritten between blocks
+------------------------------------------
+
+The first drawing of the LO buffer wrote its generated device cells into
+``build/layout``, and one of them took the name of a MIM cell of the loads
+(``sky130_fd_pr__cap_mim_m3_1_6VQNMW``), because Magic's generator names
+repeat from one run to the next. The two happened to hold the same capacitor,
+so nothing broke, but a different device under that name would have changed
+``rfcore`` without a trace in its own script. The LO buffer, the bias tree and
+the followers now flatten every generated device into their own cell.
+
+Quad gate step at EN_LO after drawing
+-------------------------------------
+
+With the LO buffer, the bias tree and the followers extracted, the quad gate
+common-mode step at EN_LO (row ``lo_start_step``) read 13.2 mV at ss_cold and
+11.1 mV at ss_hot, against 10 mV (8.2 mV before). Runs with one block back on
+its schematic gave 10.0 mV (LO buffer), 10.6 mV (bias) and 12.9 mV (no wires
+between blocks), so no single drawing caused it. Saving the nodes of the LO
+path showed the cause: VB_LOIN, which biases both input pairs of the LO buffer
+through four 5 kohm feeds into 0.5 pF coupling capacitors, was still rising at
+3 mV/ns when EN_LO came (1.15 V of its 1.25 V). The 100 uA branch needs 25 ns
+to slew the 2 pF alone. While it rose, the CML input pair took the tail from
+the narrow dummy pair early, the tail node sat at 0.1 to 0.3 V, the CML tail
+was out of saturation, and its current and the quad gates' common mode were
+still moving at EN_LO. A wider dummy pair settled the tail earlier but made
+the step at the hand-over larger (15 mV at 10 um, 18 mV at 16 um). The VB_LOIN
+branch now carries 300 uA (MPLI 120 um, MDLI 9 um, RLI 1.17 kohm for the same
+voltage), VB_LOIN is within 2 mV of final about 55 ns after EN_BIAS at
+ss_cold, and the step reads 6.2 mV at ss_cold and 5.5 mV at ss_hot
+(``signoff sim signoff/gibmix.toml wakeup``, every block extracted). The
+supply current grows by 0.2 mA.

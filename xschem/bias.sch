@@ -216,8 +216,8 @@ T {50 uA into the VB_SF diode} 2180 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -850 0 0 {name=MPLI
 L=0.5
-W=40
-nf=4
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -236,7 +236,7 @@ N 2820 -820 2820 -790 {lab=VB_LOIN}
 C {devices/lab_pin.sym} 2820 -790 0 1 {name=l_mpli_d lab=VB_LOIN}
 N 2820 -850 2850 -850 {lab=VDD}
 C {devices/lab_pin.sym} 2850 -850 0 1 {name=l_mpli_b lab=VDD}
-T {100 uA into the VB_LOIN stack, charges the LO input coupling fast} 2680 -770 0 0 0.2 0.2 {}
+T {300 uA into the VB_LOIN stack, so the four LO coupling caps charge and settle before EN_LO at ss_cold} 2680 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 3300 -850 0 0 {name=MPQ
 L=0.5
@@ -432,8 +432,8 @@ T {ratio 1:15 to the 0.75 mA follower tails} 2180 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MDLI
 L=0.15
-W=3
-nf=1
+W=9
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -456,7 +456,7 @@ T {input pair replica at the same current density} 180 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 800 -150 2 1 {name=RLI
 W=1.41
-L=13
+L=3.55
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -466,7 +466,7 @@ N 800 -120 800 -90 {lab=VSS}
 C {devices/lab_pin.sym} 800 -90 0 1 {name=l_rli_2 lab=VSS}
 N 780 -150 750 -150 {lab=VSS}
 C {devices/lab_pin.sym} 750 -150 0 0 {name=l_rli_b lab=VSS}
-T {3.5 kohm puts the tail 0.35 V above VSS} 680 -70 0 0 0.2 0.2 {}
+T {1.17 kohm puts the tail 0.35 V above VSS} 680 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=MQR
 L=0.15

@@ -6,7 +6,6 @@ S {}
 E {}
 T {source followers} 180 -290 0 0 0.4 0.4 {}
 T {tail current sources} 180 60 0 0 0.4 0.4 {}
-T {estimated wire capacitance} 180 410 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -150 0 0 {name=p1 lab=VDD_BB}
 C {devices/iopin.sym} -300 -110 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -240 -70 0 0 {name=p3 lab=INP}
@@ -110,19 +109,3 @@ C {devices/lab_pin.sym} 820 260 0 1 {name=l_mtn_s lab=VSS}
 N 820 200 850 200 {lab=VSS}
 C {devices/lab_pin.sym} 850 200 0 1 {name=l_mtn_b lab=VSS}
 T {matched to MTP} 680 280 0 0 0.2 0.2 {}
-
-C {devices/capa.sym} 300 550 0 0 {name=CW_BP
-m=1
-value=10f}
-N 300 520 300 490 {lab=BB_P}
-C {devices/lab_pin.sym} 300 490 0 1 {name=l_cw_bp_1 lab=BB_P}
-N 300 580 300 610 {lab=VSS}
-C {devices/lab_pin.sym} 300 610 0 1 {name=l_cw_bp_2 lab=VSS}
-
-C {devices/capa.sym} 600 550 0 0 {name=CW_BN
-m=1
-value=10f}
-N 600 520 600 490 {lab=BB_N}
-C {devices/lab_pin.sym} 600 490 0 1 {name=l_cw_bn_1 lab=BB_N}
-N 600 580 600 610 {lab=VSS}
-C {devices/lab_pin.sym} 600 610 0 1 {name=l_cw_bn_2 lab=VSS}

@@ -9,7 +9,6 @@ T {loads and input pair} 180 -640 0 0 0.4 0.4 {}
 T {dummy pair and tail} 180 -290 0 0 0.4 0.4 {}
 T {coupling to the quad gates} 180 60 0 0 0.4 0.4 {}
 T {enable inverter} 180 410 0 0 0.4 0.4 {}
-T {estimated wire capacitance} 180 760 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -850 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -810 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -240 -770 0 0 {name=p3 lab=LO_P}
@@ -23,7 +22,7 @@ C {devices/ipin.sym} -240 -490 0 0 {name=p10 lab=VB_QUAD}
 
 C {sky130_fd_pr/res_high_po.sym} 300 -850 2 1 {name=RT
 W=5.73
-L=0.5
+L=0.51
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -100,7 +99,7 @@ T {matched to RIP} 2180 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 300 -500 2 1 {name=RLP
 W=2.85
-L=0.5
+L=0.51
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -114,7 +113,7 @@ T {200 ohm, 0.8 V full swing with a 4 mA tail} 180 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 800 -500 2 1 {name=RLN
 W=2.85
-L=0.5
+L=0.51
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -335,54 +334,6 @@ C {devices/lab_pin.sym} 820 610 0 1 {name=l_minn_s lab=VSS}
 N 820 550 850 550 {lab=VSS}
 C {devices/lab_pin.sym} 850 550 0 1 {name=l_minn_b lab=VSS}
 T {minimum inverter} 680 630 0 0 0.2 0.2 {}
-
-C {devices/capa.sym} 300 900 0 0 {name=CW_CP
-m=1
-value=30f}
-N 300 870 300 840 {lab=c_p}
-C {devices/lab_pin.sym} 300 840 0 1 {name=l_cw_cp_1 lab=c_p}
-N 300 930 300 960 {lab=VSS}
-C {devices/lab_pin.sym} 300 960 0 1 {name=l_cw_cp_2 lab=VSS}
-
-C {devices/capa.sym} 600 900 0 0 {name=CW_CN
-m=1
-value=30f}
-N 600 870 600 840 {lab=c_n}
-C {devices/lab_pin.sym} 600 840 0 1 {name=l_cw_cn_1 lab=c_n}
-N 600 930 600 960 {lab=VSS}
-C {devices/lab_pin.sym} 600 960 0 1 {name=l_cw_cn_2 lab=VSS}
-
-C {devices/capa.sym} 900 900 0 0 {name=CW_QP
-m=1
-value=20f}
-N 900 870 900 840 {lab=LOQP}
-C {devices/lab_pin.sym} 900 840 0 1 {name=l_cw_qp_1 lab=LOQP}
-N 900 930 900 960 {lab=VSS}
-C {devices/lab_pin.sym} 900 960 0 1 {name=l_cw_qp_2 lab=VSS}
-
-C {devices/capa.sym} 1200 900 0 0 {name=CW_QN
-m=1
-value=20f}
-N 1200 870 1200 840 {lab=LOQN}
-C {devices/lab_pin.sym} 1200 840 0 1 {name=l_cw_qn_1 lab=LOQN}
-N 1200 930 1200 960 {lab=VSS}
-C {devices/lab_pin.sym} 1200 960 0 1 {name=l_cw_qn_2 lab=VSS}
-
-C {devices/capa.sym} 1500 900 0 0 {name=CW_AP
-m=1
-value=20f}
-N 1500 870 1500 840 {lab=a_p}
-C {devices/lab_pin.sym} 1500 840 0 1 {name=l_cw_ap_1 lab=a_p}
-N 1500 930 1500 960 {lab=VSS}
-C {devices/lab_pin.sym} 1500 960 0 1 {name=l_cw_ap_2 lab=VSS}
-
-C {devices/capa.sym} 1800 900 0 0 {name=CW_AN
-m=1
-value=20f}
-N 1800 870 1800 840 {lab=a_n}
-C {devices/lab_pin.sym} 1800 840 0 1 {name=l_cw_an_1 lab=a_n}
-N 1800 930 1800 960 {lab=VSS}
-C {devices/lab_pin.sym} 1800 960 0 1 {name=l_cw_an_2 lab=VSS}
 
 T {limiting pre-stage} 180 1100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1250 2 1 {name=RAP
