@@ -12,19 +12,19 @@ Features
 --------
 
 - Conversion gain of at least 14.9 dB from -40 to 105 C and 1.62 to 1.98 V
-  (18.7 dB typical).
-- Input match better than -16.9 dB from 2.3 to 2.5 GHz at every corner, with
+  (18.6 dB typical).
+- Input match better than -17.0 dB from 2.3 to 2.5 GHz at every corner, with
   a 20 nH coil to VSS.
 - Double-balanced Gilbert core: LO and RF feedthrough cancel at the baseband
-  output, and the offset is within 9.9 mV (mean plus and minus 3 sigma)
+  output, and the offset is within 11.1 mV (mean plus and minus 3 sigma)
   without trim.
-- Limiting LO buffer: the gain moves by less than 0.36 dB when the LO falls
+- Limiting LO buffer: the gain moves by less than 0.39 dB when the LO falls
   from 0 to -3 dBm.
-- 14.95 mA active at 1.8 V, 0.42 uA in power-down at 1.98 V and 105 C.
-- READY 406 ns after the release of PD, at least 181 ns after the last bias
+- 15.09 mA active at 1.8 V, 0.42 uA in power-down at 1.98 V and 105 C.
+- READY 406 ns after the release of PD, at least 176 ns after the last bias
   current has settled.
 - A real-number SystemVerilog model (``model/gibmix_model.sv``), fitted at
-  each corner, within 0.05 dB of the transistors.
+  each corner, within 0.06 dB of the transistors.
 
 Block diagram
 -------------
@@ -44,7 +44,8 @@ common-source device gives the antiphase RF. The RF pair drives the
 switching quad, whose gate common mode is set by a replica so that the RF
 pair stays in saturation. The balun, the Gilbert core and its loads form
 ``rfcore``, the drawn core. The LO buffer, the bias tree and the followers
-are schematic blocks.
+are drawn as blocks of their own, and every figure below is simulated on the
+extractions of all four.
 
 Pins
 ----
@@ -137,14 +138,14 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from one run of ``signoff run signoff/gibmix.toml`` in
-``.ci/run`` on a clean clone of the commit that redrew the core's wiring (twin
-shields and current density). Min and max are over the four signed-off
+``.ci/run`` on a clean clone of the commit that drew the LO buffer, the bias
+tree and the followers. Min and max are over the four signed-off
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot
 (1.62 V, 105 C, low R, high C) and ff_hot (1.98 V, 105 C, low R and C). Typ is
 tt.
-The source column gives the netlist: E is the extracted ``rfcore``
-(capacitance only) with the LO buffer, bias tree and followers on their
-schematics, E+S adds the sequencer's kit cells on their SPICE netlists, and M
+The source column gives the netlist: E is the extracted ``rfcore``, LO
+buffer, bias tree and followers (capacitance only) with the estimated wires
+between them, E+S adds the sequencer's kit cells on their SPICE netlists, and M
 is the real-number model fitted at that corner. RF is 10 MHz above a 2.45 GHz
 LO at 0 dBm, and RF powers are available powers from 50 ohm.
 
@@ -163,23 +164,23 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
    * - Conversion gain
      - RF -40 dBm, from the available RF voltage to the differential
        baseband
-     - 14.91
-     - 18.69
-     - 20.63
+     - 14.93
+     - 18.63
+     - 20.74
      - dB
      - E
      - conversion
    * - Conversion gain after wake-up
      - whole macro, one IF period from 2 ns after READY
-     - 14.90
-     - 18.68
-     - 20.62
+     - 14.92
+     - 18.62
+     - 20.73
      - dB
      - E+S
      - wakeup
    * - Gain at -20 dBm less small-signal gain
      - RF -20 and -40 dBm
-     - -0.21
+     - -0.22
      - -0.14
      - -0.11
      - dB
@@ -187,56 +188,56 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - compression
    * - Input return loss S11, worst in band
      - 2.3 to 2.5 GHz
-     - -23.39
-     - -22.42
-     - -16.93
+     - -23.52
+     - -22.58
+     - -17.02
      - dB
      - E
      - s11
    * - Gain at -3 dBm of LO less gain at 0 dBm
      -
-     - -0.36
-     - -0.12
+     - -0.39
+     - -0.14
      - -0.05
      - dB
      - E
      - lo_drive
    * - Output offset, mean minus and plus 3 sigma
      - LO on, no RF, 30 mismatch samples, tt and ss_cold only
-     - -9.13
-     - -9.13, +9.81
-     - +9.89
+     - -8.78
+     - -8.78, +10.78
+     - +11.08
      - mV
      - E
      - offset
    * - IIP3
      - two tones 10 and 11 MHz from the LO, -30 dBm each
-     - -2.91
-     - -2.26
-     - -1.20
+     - -2.90
+     - -2.17
+     - -1.03
      - dBm
      - M
      - model
    * - Noise figure, double sideband
      - estimate from .noise, quad at its balanced point
-     - 13.83
-     - 14.42
-     - 15.88
+     - 13.79
+     - 14.45
+     - 15.89
      - dB
      - E
      - noise
    * - Baseband pole
      - fitted from the gain at 10 and 50 MHz
-     - 168.7
-     - 206.8
-     - 256.4
+     - 166.9
+     - 204.2
+     - 252.6
      - MHz
      - M
      - model
    * - Supply current, active
      - READY high, without IREF and the LO source, tt only
      -
-     - 14.95
+     - 15.09
      -
      - mA
      - E+S
@@ -251,7 +252,7 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - standby
    * - PD release to READY
      - PD released 1 ns after a CLK edge
-     - 405.54
+     - 405.55
      - 405.66
      - 405.94
      - ns
@@ -259,24 +260,24 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - wakeup
    * - EN_BIAS to the last current settled within 2%
      - tails and output common mode
-     - 85.6
-     - 105.5
-     - 131.3
+     - 89.3
+     - 109.5
+     - 136.1
      - ns
      - E+S
      - wakeup
    * - READY less the last settling
      -
-     - 181.0
-     - 206.9
-     - 226.8
+     - 176.1
+     - 202.8
+     - 223.1
      - ns
      - E+S
      - wakeup
 
-The model's conversion gain, assembled from the block runs, is 14.94 dB at
-ss_hot, 18.72 dB at tt and 20.68 dB at ss_cold, and lies within 0.027 to
-0.049 dB of the transistors at every corner. Its gain at -20 dBm less its
+The model's conversion gain, assembled from the block runs, is 14.96 dB at
+ss_hot, 18.66 dB at tt and 20.79 dB at ss_cold, and lies within 0.027 to
+0.052 dB of the transistors at every corner. Its gain at -20 dBm less its
 small-signal gain is -0.17 to -0.11 dB.
 
 The noise figure is an estimate and a pessimistic one. ngspice has no
@@ -297,10 +298,10 @@ PD is asynchronous to CLK. Its release passes two synchronising registers,
 so EN_BIAS rises on the third gated clock edge after the release. EN_LO
 follows two cycles later (62.5 ns), which steers the LO buffer tail from a
 dummy pair into the signal pair without a step at the quad gates (at most
-8.2 mV). READY rises ten cycles after EN_BIAS (312.5 ns), so it comes at
+7.7 mV). READY rises ten cycles after EN_BIAS (312.5 ns), so it comes at
 most 13 cycles (406.25 ns) after the release. The bias currents and the
-output common mode are within 2% of final at most 131.3 ns after EN_BIAS at
-every corner, so READY has at least 181 ns of margin. Asserting PD in the
+output common mode are within 2% of final at most 136.1 ns after EN_BIAS at
+every corner, so READY has at least 176 ns of margin. Asserting PD in the
 middle of a wake-up clears every output at once, and a later release starts
 the sequence again.
 
@@ -333,20 +334,22 @@ Area
 ----
 
 The drawn core ``rfcore`` (balun, Gilbert core and loads) is 168.1 um by
-172.9 um, 29,072 um2. The LO buffer, the bias tree and the followers are not
-drawn yet, and the sequencer's flow uses a 60 um by 60 um die, so the area
-of the whole macro is not known.
+172.9 um, 29,072 um2, the LO buffer 6,329 um2, the bias tree 1,926 um2 and
+the followers 534 um2, 37,861 um2 of analog blocks (LVS figures). The blocks
+are placed by a floorplan but not yet assembled into one cell, and the
+sequencer's flow uses a 60 um by 60 um die, so the area of the whole macro
+is not known.
 
 Not met and not built
 ---------------------
 
-- The double-sideband noise figure estimate is 14.42 dB at tt, 15.88 dB at
-  ss_hot and 15.44 dB at ff_hot, over the 14 dB of its stretch row (13.83 dB
+- The double-sideband noise figure estimate is 14.45 dB at tt, 15.89 dB at
+  ss_hot and 15.47 dB at ff_hot, over the 14 dB of its stretch row (13.79 dB
   at ss_cold). The row gates nothing. The quad at its balanced point sets
   97% of the baseband output noise, so a time-varying noise analysis would
   read lower, but none has been run.
-- The LO buffer, the bias tree and the followers are simulated from their
-  schematics with estimated wire capacitances. They are not drawn.
+- The macro is not drawn as one cell: the wires between the four drawn
+  blocks are estimates from the floorplan.
 - The offset has no trim.
 - The I/Q pair with a divide-by-two LO is later work.
 
@@ -356,7 +359,8 @@ Curves
 The curves are generated by ``scripts/datasheet_plots.py`` (``make plot``)
 and committed. Each comes from ``signoff sim`` on the extracted ``rfcore``
 with the LO buffer, bias tree and followers on their schematics, run after
-the core's wiring was redrawn and the wakeup bench shortened.
+the core's wiring was redrawn and the wakeup bench shortened. They were not
+rerun after the three blocks were drawn.
 
 .. figure:: plots/gain_lo_power.png
 

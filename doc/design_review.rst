@@ -283,6 +283,24 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        wiring coordinates stay literal numbers, as its drawing. The four
        scripts hold 900 lines.
      - read at review
+   * - R22
+     - The LO buffer, the bias tree and the followers ran from schematics
+       with estimated wiring, while the LO buffer works at 2.45 GHz and the
+       lo_drive row had 0.14 dB of its 0.5 dB left at ss_hot.
+     - risks lo_drive, gain
+     - The three blocks are drawn (``layout/lo_buffer.tcl``, ``bias.tcl``,
+       ``follower.tcl``), each with its configuration of kind analog on its
+       own limits file: zero DRC errors in KLayout and Magic, an LVS match and
+       one row (``lo_buffer_drive``, ``bias_rf_margin``,
+       ``follower_conversion_gain``), met at every corner. Every row of
+       ``signoff/gibmix.toml`` runs on the four extracted blocks, and
+       signoff names only the sequencer's kit cells as simulated from SPICE.
+       Each wire between blocks carries one capacitor in ``gibmix_core``
+       from the README's floorplan table. lo_drive reads -0.39 dB at ss_hot,
+       0.06 dB of it from the drawn LO buffer. The drawing also pushed
+       ``lo_start_step`` to 13.2 mV through a slow VB_LOIN line, mended
+       with a 300 uA branch (6.2 mV, see the failure notes).
+     - covered
    * - R23
      - The planted layout fault's couplings are not a twin pattern (LOQP
        reached the RF input with 12.9 fF and LOQN with none), so the offset
@@ -293,6 +311,16 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        and RFN and 31.16 fF on the balun drains, and the offset -59.7 mV at
        tt. ``tests/test_twins.py`` checks the bench on netlists with known
        couplings, both orders of each pair, and missing or garbled input.
+     - covered
+   * - R33
+     - The follower fault patched only the schematic, so once the follower
+       was drawn every bench would simulate the unchanged drawing and the
+       fault would no longer be caught.
+     - blocks CI
+     - ``follower_tail_starved.patch`` draws the same slip in
+       ``layout/follower.tcl`` (both tails one 1 um finger), its entry
+       rebuilds ``make schematics layout``, LVS matches the patched
+       schematic, and ``spec:model_compression`` fails on the extraction.
      - covered
    * - R34
      - The CPU table no longer matched the measured runs, and the work still
@@ -310,7 +338,36 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        One run of each went from 148 s to 116 s and from 50 s to 25.5 s of
        CPU. The README's CPU table was recounted from one run of every
        bench, and it gives the time of the clean-clone CI run.
-     - covered; the clean-clone CI took 7 min 9 s of wall time
+     - covered; the clean-clone CI took 7 min 9 s of wall time, and
+       18 min 17 s once the LO buffer, the bias tree and the followers were
+       drawn
+   * - R36
+     - The example layout fault, one LO buffer load drawn with one unit
+       fewer, fails LVS, which compares sizes, so no simulated row would be
+       tested by it.
+     - test weaker than it reads
+     - ``loqn_long_exit.patch`` keeps every device and size and changes
+       only where LOQN is drawn: it leaves the LO buffer at the top edge on
+       a 3 um metal4 strap, 23 fF more than LOQP. LVS matches. Runs with a
+       capacitor added to LOQN showed that such a slip moves the RF pair
+       margin by only about 0.27 mV a fF, so the lo_drive bench now prints
+       the LO common mode at the quad gates against the differential drive,
+       held within 1% by the own row ``lo_balance`` (0.058% at worst).
+       ``spec:lo_balance`` must fail under the fault.
+     - covered
+   * - R37
+     - A drawn block's schematic has no wire loads, and each block
+       configuration simulated its neighbours on their schematics, so the LO
+       buffer's row would drive an ``rfcore`` without the quad's drawn
+       capacitance and pass where the ``gibmix`` row fails.
+     - bench lighter than the product
+     - ``make extracted`` runs ``signoff extract`` for the four blocks into
+       ``build/extracted``, and each block configuration and
+       ``signoff/core.toml`` includes the other three from there. At ss_hot
+       each block row equals the same figure in ``signoff/gibmix.toml``
+       (README, Block configurations): -0.3875 dB for the LO buffer,
+       66.53 mV for the bias tree, 14.932 dB for the followers and the core.
+     - covered
    * - Logic fault
      - READY counted from the PD release rather than from EN_BIAS comes
        before the analog path has settled.

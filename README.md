@@ -21,10 +21,11 @@ IREF ------------> bias ---> VB_* lines to every block
 CLK, PD ---------> gibmix_seq ---> EN_BIAS, EN_LO --> bias, lo_buffer;  READY
 ```
 
-The balun, the Gilbert core and the loads form `rfcore`, the drawn core. It is
-drawn in Magic Tcl, clean in DRC and LVS, and every bench simulates its
-extraction. The LO buffer, the bias tree and the followers stay schematic
-with estimated wire capacitances.
+Every analog block is drawn in Magic Tcl from the kit's device generators and
+is clean in DRC and LVS: `rfcore` (the balun, the Gilbert core and the loads),
+the LO buffer, the bias tree and the followers. Every bench simulates their
+extractions, and each wire between two blocks carries one capacitor estimated
+from the floorplan. The sequencer is simulated from the kit's cell netlists.
 
 ## Results
 
@@ -35,30 +36,32 @@ Figures from `signoff run signoff/gibmix.toml` (its `spec/table.md` and
 `spec/values.csv`) in `.ci/run` on a clean clone, at the corners tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 105 C, low R,
 high C) and ff_hot (1.98 V, 105 C, low R and C). Every transistor row runs
-on the extracted `rfcore` (capacitance only) with lo_buffer, bias, follower
-and the sequencer's kit cells on their schematic netlists. The model rows
+on the extracted `rfcore`, `lo_buffer`, `bias` and `follower` (capacitance
+only), with the estimated wires between them in `gibmix_core`. The rows of
+the whole macro add the sequencer's kit cells from their SPICE netlists, which
+signoff's table therefore marks as on the schematic. The model rows
 come from the real-number model in Icarus, fitted at each corner to block
 runs on the same netlists. The offset is the mean plus and minus 3 sigma of
 30 fixed-seed mismatch samples at each of its corners.
 
 | Row | Limit | At tt | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain after wake-up, whole macro, tt | at least 10 | 18.68 | 18.68 | dB | tt | met, extracted core |
-| Conversion gain after wake-up, whole macro | at least 10 | 18.68 | 14.90 | dB | ss_hot | met, extracted core |
-| Conversion gain, core | at least 10 | 18.69 | 14.91 | dB | ss_hot | met, extracted core |
-| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.4 | -16.9 | dB | ff_hot | met, extracted core |
-| Gain at -20 dBm less small-signal gain | -1 to 1 | -0.14 | -0.21 | dB | ss_cold | met, extracted core |
-| Baseband offset, mean and 3 sigma | -40 to 40 | 9.8 | 9.9 | mV | ss_cold | met, extracted core |
-| Wake-up, release to READY and settling | at most 500 | 405.7 | 405.9 | ns | ss_cold | met, extracted core |
-| Power-down supply current | at most 5 | | 0.42 | uA | ff_hot | met, extracted core |
-| Active supply current | at most 16 | 14.95 | 14.95 | mA | tt | met, extracted core |
-| Model against transistors | -1 to 1 | 0.034 | 0.049 | dB | ss_cold | met, model |
+| Conversion gain after wake-up, whole macro, tt | at least 10 | 18.62 | 18.62 | dB | tt | met, extracted blocks |
+| Conversion gain after wake-up, whole macro | at least 10 | 18.62 | 14.92 | dB | ss_hot | met, extracted blocks |
+| Conversion gain, core | at least 10 | 18.63 | 14.93 | dB | ss_hot | met, extracted blocks |
+| Worst S11, 2.3 to 2.5 GHz | at most -8 | -22.6 | -17.0 | dB | ff_hot | met, extracted blocks |
+| Gain at -20 dBm less small-signal gain | -1 to 1 | -0.14 | -0.22 | dB | ss_cold | met, extracted blocks |
+| Baseband offset, mean and 3 sigma | -40 to 40 | 10.8 | 11.1 | mV | ss_cold | met, extracted blocks |
+| Wake-up, release to READY and settling | at most 500 | 405.7 | 405.9 | ns | ss_cold | met, extracted blocks |
+| Power-down supply current | at most 5 | | 0.42 | uA | ff_hot | met, extracted blocks |
+| Active supply current | at most 16 | 15.09 | 15.09 | mA | tt | met, extracted blocks |
+| Model against transistors | -1 to 1 | 0.034 | 0.052 | dB | ss_cold | met, model |
 | Sequencer bench failures | 0 | 0 | | | | met, Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | met, Icarus |
 | Sequencer flow violations | 0 | 0 | | | | met, OpenROAD flow |
 | Sequencer worst slack, slow and fast, 5% derate | at least 0 | 0.154 | | ns | hold, fast | met, OpenROAD flow |
-| IIP3 on the model (stretch) | at least -8 | -2.26 | -2.91 | dBm | ss_hot | met, model |
-| DSB noise figure, estimate from .noise (stretch) | at most 14 | 14.42 | 15.88 | dB | ss_hot | missed at tt, ss_hot, ff_hot, extracted core |
+| IIP3 on the model (stretch) | at least -8 | -2.17 | -2.90 | dBm | ss_hot | met, model |
+| DSB noise figure, estimate from .noise (stretch) | at most 14 | 14.45 | 15.89 | dB | ss_hot | missed at tt, ss_hot, ff_hot, extracted blocks |
 
 The noise figure now holds the quad, the loads and the followers at the
 baseband output as well as the front end, so it reads higher than the
@@ -72,28 +75,31 @@ The project's own rows, on the same run:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | CG gate-to-input ratio (`cg_gate_grounded`) | at most 0.05 | 0.0379 | ff_hot |
-| CG current at tt (`cg_bias`) | 1.47 to 1.53 mA | 1.502 mA | tt |
-| Margin from the last settling to READY (`settled_before_ready`) | at least 0 | 181.0 ns | ss_cold |
-| Last settling (`settle_target`) | at most 350 ns | 224.9 ns | ss_cold |
-| EN_BIAS to the last settling (`settle_from_bias`) | at most 250 ns | 131.3 ns | ss_cold |
-| Quad gate step at EN_LO (`lo_start_step`) | at most 10 mV | 8.2 mV | ss_cold |
-| RF pair Vds less Vdsat (`rf_pair_margin`) | at least 50 mV | 65.1 mV | ss_hot |
-| Gain at -3 dBm of LO less gain at 0 dBm (`lo_drive`) | -0.5 to 0.5 dB | -0.36 dB | ss_hot |
-| Conversion gain of the model (`model_gain`) | at least 10 dB | 14.94 dB | ss_hot |
+| CG current at tt (`cg_bias`) | 1.47 to 1.53 mA | 1.492 mA | tt |
+| Margin from the last settling to READY (`settled_before_ready`) | at least 0 | 176.1 ns | ss_cold |
+| Last settling (`settle_target`) | at most 350 ns | 229.8 ns | ss_cold |
+| EN_BIAS to the last settling (`settle_from_bias`) | at most 250 ns | 136.1 ns | ss_cold |
+| Quad gate step at EN_LO (`lo_start_step`) | at most 10 mV | 7.7 mV | ff_hot |
+| RF pair Vds less Vdsat (`rf_pair_margin`) | at least 50 mV | 66.5 mV | ss_hot |
+| Gain at -3 dBm of LO less gain at 0 dBm (`lo_drive`) | -0.5 to 0.5 dB | -0.39 dB | ss_hot |
+| LO common mode at the quad gates against the drive (`lo_balance`) | at most 1% | 0.058% | ss_cold |
+| Conversion gain of the model (`model_gain`) | at least 10 dB | 14.96 dB | ss_hot |
 | Model gain at -20 dBm less small-signal gain (`model_compression`) | -1 to 1 dB | -0.17 dB | ss_hot |
 | Differential LO coupling, worst twin pair (`lo_twin_coupling`) | -0.25 to 0.25 fF | 0.049 fF | RFP and RFN |
 
 `signoff run signoff/core.toml` judges `rfcore` alone and ends with SIGNOFF
 PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
-LVS match, and the conversion gain on the extraction at least 14.91 dB
-(ss_hot; 20.63 dB at ss_cold), with the blocks around the core on their
-schematics. The core's area from the LVS figure is 29,072 um2
-(168.1 um by 172.9 um).
+LVS match, and the conversion gain on the extraction at least 14.93 dB
+(ss_hot; 20.74 dB at ss_cold), with the blocks around the core on their
+extractions. The core's area from the LVS figure is 29,072 um2
+(168.1 um by 172.9 um). The other three blocks have configurations of their
+own, described under Drawn blocks.
 
 ![rfcore, generated by scripts/layout_plot.py](doc/rfcore_layout.png)
 
 `signoff/pending`, which CI prints, is empty: every row is built, and every
-binding row is met. The crossing corners are recorded in
+binding row is met. The crossing corners were not rerun after the LO buffer,
+the bias tree and the followers were drawn. Those of the drawn core are recorded in
 `doc/crossings.rst`, where every figure is met.
 
 ## Model
@@ -107,9 +113,9 @@ The model bench (`benches/model.py`, bench `model`) simulates at each corner:
 
 | Run | Netlist | Gives |
 |---|---|---|
-| Core at two IFs (10 and 50 MHz, -40 dBm) | extracted rfcore with LO buffer, bias and follower | G_rfcore at OUTP, OUTN, and the DC offset |
+| Core at two IFs (10 and 50 MHz, -40 dBm) | rfcore, LO buffer, bias and follower, all extracted | G_rfcore at OUTP, OUTN, and the DC offset |
 | Core output impedance (AC, quad balanced) | the same | R parallel C of the core output |
-| Follower alone (AC) | follower and bias, driven through that impedance, 2 pF loads | G_follower and the output common mode |
+| Follower alone (AC) | follower and bias, extracted, driven through that impedance, 2 pF loads | G_follower and the output common mode |
 | Whole core at -40 to -10 dBm | the same as the first run | the compression curve and the transistor gain |
 | EN_BIAS step, LO at rest; EN_LO step, LO on | the same | the bias settling and the LO path settling |
 
@@ -140,34 +146,47 @@ final layout at each corner alone.
 |---|---|---|
 | `tests/faults/cg_mim_to_rf.patch` | CG gate MIMs returned to RF, schematic and drawing | `s11` |
 | `tests/faults/lo_over_rf_banks.patch` | LO pair drawn across the CCP and CCN banks | `offset`, and `lo_twin_coupling` in a second entry |
-| `tests/faults/follower_tail_starved.patch` | follower tails of one 1 um finger | `model_compression` |
+| `tests/faults/follower_tail_starved.patch` | follower tails of one 1 um finger, schematic and drawing | `model_compression` |
+| `tests/faults/loqn_long_exit.patch` | LOQN brought out of the LO buffer the long way, on a metal4 strap | `lo_balance` |
 | `tests/faults/ready_from_release.patch` | READY counted as if from the PD release | `sequencer_bench` |
 
-In the clean-clone CI run all five entries were caught: s11 at -4.0 dB
-(ss_hot), the offset at -87.5 mV (ss_cold), the twin coupling at 31.16 fF,
-the model's compression at -4.49 dB (ss_cold, and past 1 dB at one more
-corner), and 92 failures of the sequencer bench.
+In the clean-clone CI run all six entries were caught: s11 at -4.0 dB
+(ss_hot), the offset at -88.0 mV (ss_cold), the twin coupling at 31.16 fF,
+the LO balance at 1.41 to 1.67% at the four corners, the model's compression
+at -4.61 dB (ss_cold, and past 1 dB at one more corner) with the follower
+drawn and extracted, and 92 failures of the sequencer bench.
 
 ## CI time
 
 CPU time of one run of each testbench at tt (standby at ff_hot, offset one
-sample of 30), on the extracted core, from `signoff sim` under
-`/usr/bin/time`, with up to six runs on the machine at once:
+nominal sample), with all four blocks extracted, from `signoff sim` under
+`/usr/bin/time` with up to eight runs on the machine at once, beside the
+figure measured on the drawn core alone before the other three blocks were
+drawn. The four block configurations were timed whole, side by side on two
+cores each, as CI runs them.
 
-| Testbench | CPU | minutes set |
-|---|---|---|
-| conversion | 12.9 s | 4 |
-| compression | 21.2 s | 8 |
-| s11 | 2.6 s | 1 |
-| noise | 13.1 s | 4 |
-| lo_drive | 22.2 s | 3 |
-| offset | 3.5 s (106 s for 30 samples) | 0.67 |
-| wakeup | 116 s (run alone) | 12 |
-| standby | 25.5 s | 3 |
-| model | 67 s (53 s of wall time on two threads) | 12 |
-| logic | 2.3 s | 1 |
-| flow | 85 s (83 s of wall time) | 10 |
-| twins | 2.4 s | 1 |
+| Testbench or configuration | CPU, four blocks drawn | CPU, core drawn alone | minutes set |
+|---|---|---|---|
+| conversion | 35.3 s | 12.9 s | 4 |
+| compression | 61.5 s | 21.2 s | 8 |
+| s11 | 7.0 s | 2.6 s | 1 |
+| noise | 36.0 s | 13.1 s | 4 |
+| lo_drive | 62.3 s | 22.2 s | 3 |
+| offset | 14.5 s a sample | 3.5 s a sample | 0.67 |
+| wakeup | 250 s | 116 s (run alone) | 12 |
+| standby | 58.3 s | 25.5 s | 3 |
+| model | 192 s (132 s of wall time) | 67 s | 12 |
+| logic | not remeasured | 2.3 s | 1 |
+| flow | not remeasured | 85 s | 10 |
+| twins | 3.1 s | 2.4 s | 1 |
+| `signoff/core.toml`, whole | 141 s (77 s of wall time) | | |
+| `signoff/lo_buffer.toml`, whole | 240 s (126 s of wall time) | | |
+| `signoff/bias.toml`, whole | 238 s (127 s of wall time) | | |
+| `signoff/follower.toml`, whole | 132 s (72 s of wall time) | | |
+
+The three drawn blocks bring 2.2 to 2.9 times the CPU to every transistor
+bench, against the 1.2 times that the plan estimated. How much of it each
+block brings was not measured.
 
 The wakeup bench releases PD 1 ns after the clock's first rising edge, since
 with PD high the operating point already holds every register in its clear
@@ -178,11 +197,11 @@ second clock period, since the first starts from the operating point and
 reads 1.5% high. Together they took 148 s and 50 s of CPU before, on the
 same machine.
 
-The whole of `.ci/run` took 7 min 9 s of wall time and 1,963 s of CPU on
-8 cores on a clean clone of the commit that shortened these two benches, of
-which the five fault runs took 180 s. The earlier figures (18 min 20 s for
-the whole CI, 8.5 CPU minutes a wakeup run) were measured on the machine of
-that session; the old wakeup deck takes 148 s of CPU on this one.
+The whole of `.ci/run` took 18 min 17 s of wall time and 5,228 s of CPU on
+8 cores on a clean clone of the commit that drew the LO buffer, the bias
+tree and the followers, of which the six fault runs took 547 s and
+`signoff/gibmix.toml`'s benches 410 s. Before that drawing the same run took
+7 min 9 s and 1,963 s of CPU.
 
 ## Drawn core
 
@@ -300,12 +319,132 @@ worst wire or cut.
 | rfcore | VSS, gilbert rail to the loads rail | 2.25 mA | metal1 2.0 um | | 20% |
 | rfcore | VSS, loads rail to the pin | 2.25 mA | metal1 3.0 um | | 46% |
 | rfcore | VSS pin, the whole core | 4.25 mA | metal1 10.0 um | | 70% |
+| lo_buffer | VDD rail, lower | 6.4 mA | metal1 and metal2, 3.0 um each | via1 along the rail | 24% |
+| lo_buffer | VSS rail | 6.4 mA | metal1 and metal2, 3.0 um each | via1 along the rail | 24% |
+| lo_buffer | VDD spine and upper rail, pre-stage | 2.14 mA | metal3 1.9 um, rail metal1 and metal2 2.0 um | via2 16 at the upper rail | 44% |
+| lo_buffer | MI1 or MI2 drains, each | 2.11 mA, 0.70 mA a region | metal1 0.26 um and metal2 0.30 um strap, 0.59 mA at the bus | via2 4 a region, via3 12 onto metal4 | 25% |
+| lo_buffer | MI sources to the tail bus | 4.23 mA, 0.70 mA a region | the same strap | via2 4 a region | 25% |
+| lo_buffer | MT tail, each half | 2.11 mA | metal1 0.40 um, 0.27 mA; tail bus metal3 1.6 um | via1 16 a source region, via2 21 | 52% |
+| lo_buffer | RLP or RLN | 2.11 mA | metal1 pad strap 2.81 um | via1 35, via2 24, via3 24 | 46% |
+| lo_buffer | MA1 or MA2 drains, each | 1.07 mA, 0.54 mA a region | strap, 0.45 mA at the bus | via2 4 a region, via3 12 | 43% |
+| lo_buffer | MTA tail, each half | 1.07 mA | metal1 0.40 um, 0.23 mA | via1 20, via2 15 | 58% |
+| lo_buffer | RAP or RAN | 1.07 mA | metal1 2.81 um to the upper rail | via1 35, via2 24, via3 24 | 73% |
+| bias | VB_QUAD replica (MPQ, MQR, RQS, MRR) | 0.41 mA | metal1 0.23 um at the MQR centre source, 0.21 mA | via1 2 a MQR drain | 29% |
+| bias | VB_LOIN (MPLI, MDLI, RLI) | 0.32 mA | metal1 0.23 um, each MDLI source, 0.16 mA | via1 3 at the MDLI drain | 28% |
+| bias | VB_RF (MPRF, MDRF) | 0.21 mA | metal1 0.23 um, 0.11 mA | via1 1 a MPRF drain, 2 a MDRF drain | 64% |
+| bias | VB_CG, VB_CS, VB_LO, vb_rr, each with its diode | 0.11 mA | metal1 0.23 um diode source | via1 2 a diode drain | 64% |
+| bias | IREF into MREF | 0.10 mA | metal1 0.23 um | via1 2 a MREF drain | 69% |
+| bias | pref, MP0 to MN1 | 0.10 mA | metal2 0.5 um | via1 1 a MP0 drain, 2 a MN1 drain | 66% |
+| bias | VDD and VSS rails | 1.5 mA | metal1 2.0 um | | 46% |
+| follower | VDD_BB rails and strap | 1.77 mA | metal2 strap 2.0 um | via1 196 a rail | 37% |
+| follower | MSP or MSN drain, and BB_P or BB_N plate | 0.88 mA | metal2 plate 4.79 um, generator strips 0.23 um at 0.073 mA | via1 6 columns of 14 | 77% |
+| follower | MTP or MTN source to VSS | 0.88 mA | metal1 strap 0.36 um, 0.29 mA | none, metal1 to the rail | 42% |
+| follower | VSS rail | 1.77 mA | metal1 2.5 um | | 49% |
 
 The first drawing carried each output through one via2 cut (1.13 mA against
 0.24 mA), each xp and xn riser through one via2 at each end, the RF pair's
 VSS return through a 0.23 um metal1 tap ring, the balun's 4 mA through a
-2.5 um metal1 rail, and the outputs down 0.5 um of metal2. The LO buffer,
-the bias tree and the followers are not drawn yet and have no rows here.
+2.5 um metal1 rail, and the outputs down 0.5 um of metal2. The rows of the
+LO buffer, the bias tree and the followers were counted the same way, on
+their own GDS. In the bias tree a 0.9 um via1 column holds 3 cuts, and the
+worst margins there are cut counts.
+
+## Drawn blocks
+
+The LO buffer, the bias tree and the followers are drawn as leaves of their
+own, one Magic Tcl script each in `layout/`, in the same way as the core's
+leaves. Each script flattens its generated devices into its own cell, because
+the generator's cell names repeat from one Magic run to the next and would
+overwrite the cells of another block in `build/layout`.
+
+| Block | Size | Area (LVS) | Matching |
+|---|---|---|---|
+| lo_buffer | 70.0 um by 90.4 um | 6,329 um2 | MI1 and MI2 as 10 um fingers in drain-sharing slots A B B A A B, MA1 and MA2 as A B B A, each strip between two dummies. RLP and RLN, and RAP and RAN, as adjacent mirror images. The coupling capacitors, their bias feeds and the LOQP and LOQN exits as mirror pairs about the centre line |
+| bias | 105.4 um by 18.3 um | 1,926 um2 | One PMOS row of 60 unit fingers (10 um by 0.5 um) sharing gate and source, in a literal order mirrored about the centre, the reference MP0 at both ends and in the centre. MREF and MN1 as A B B A between dummies |
+| follower | 17.3 um by 30.8 um | 534 um2 | The two followers and their tails as mirror images about the VSS rail on the centre line |
+
+The analog area so far, the sum of the four LVS figures, is 37,861 um2. The
+nets that benches probe inside the LO buffer (c_p, c_n) are labelled in its
+top cell, as the core's are.
+
+### Floorplan
+
+![The four drawn blocks as the floorplan places them, generated by scripts/layout_plot.py](doc/floorplan.png)
+
+`rfcore` sits in the middle, the LO buffer above its LO entry with LOQP and
+LOQN centred on the core's, the followers to its right with their inputs
+level with OUTP and OUTN, and the bias tree under the balun's bias inputs.
+`scripts/layout_plot.py` (`make plot`) places the blocks from their bounding
+boxes and port labels with a 10 um channel between neighbours, and prints
+the wires between blocks. Each wire's capacitance is its length from port to
+port times the nominal area and edge capacitance of its layer to the
+substrate, from the extraction rules of Magic's sky130A technology file.
+`gibmix_core` carries one capacitor for each, and twin wires take the longer
+of the two.
+
+| Net | From | To | Length | Layer, width | fF/um | C |
+|---|---|---|---|---|---|---|
+| loqp, loqn | lo_buffer | rfcore | 11 um | metal3, 1 um | 0.094 | 1.0 fF |
+| outp, outn | rfcore | follower | 45 um | metal4, 1 um | 0.082 | 3.7 fF |
+| vb_cg, vb_cs, vb_rf | bias | rfcore | 10 um | metal2, 0.5 um | 0.084 | 0.9 fF |
+| vb_loin | bias | lo_buffer | 233 um | metal2, 0.5 um | 0.084 | 19.7 fF |
+| vb_lo | bias | lo_buffer | 235 um | metal2, 0.5 um | 0.084 | 19.8 fF |
+| vb_quad | bias | lo_buffer | 207 um | metal2, 0.5 um | 0.084 | 17.4 fF |
+| vb_sf | bias | follower | 196 um | metal2, 0.5 um | 0.084 | 16.6 fF |
+
+The nets that reach the macro's pins (RF_IN, LO_P, LO_N, BB_P, BB_N, IREF)
+leave from the blocks' outer edges and carry no estimate, and EN_BIAS and
+EN_LO wait for the sequencer's place in the floorplan. OUTP and OUTN leave
+`rfcore` from pads over the loads, so their wires cross the loads on metal4.
+
+### Block configurations
+
+Each drawn block has its own configuration of kind analog,
+`signoff/NAME.toml` on the limits file `signoff/NAME.limits.toml`, which is
+the project's own and not locked, with the four corners of `gibmix`: zero DRC
+errors in KLayout and Magic, an LVS match, the extraction, and one row on the
+block. The other blocks are simulated from their extractions: `make
+extracted` runs `signoff extract signoff/gibmix.toml CELL` for the four
+blocks into `build/extracted`, and every block configuration, and
+`signoff/core.toml`, includes the other three from there. CI runs the four
+configurations side by side on two cores each, then `signoff/gibmix.toml`.
+
+| Configuration | Row | Limit | At ss_hot | Same figure in gibmix.toml |
+|---|---|---|---|---|
+| core | `core_conversion_gain` (conversion) | at least 10 dB | 14.932 dB | 14.932 dB (`conversion_gain`) |
+| lo_buffer | `lo_buffer_drive` (lo_drive) | -0.5 to 0.5 dB | -0.3875 dB | -0.3875 dB (`lo_drive`) |
+| bias | `bias_rf_margin` (lo_drive) | at least 50 mV | 66.53 mV | 66.53 mV (`rf_pair_margin`) |
+| follower | `follower_conversion_gain` (conversion) | at least 10 dB | 14.932 dB | 14.932 dB (`conversion_gain`) |
+
+The figures agree to the last digit, because each configuration simulates the
+same four extractions as `gibmix`. Figures from the clean-clone CI run.
+With every block on its schematic (`signoff sim signoff/gibmix.toml lo_drive
+conversion --corner ss_hot --schematic`, no wire loads inside the blocks) the
+same figures read -0.328 dB, 67.47 mV and 15.55 dB, so a block configuration
+that drove schematic neighbours would have seen a lighter load than the
+product: the four drawings together cost 0.06 dB of LO drive and 0.6 dB of
+gain at ss_hot.
+
+### LO balance
+
+The LO reaches the quad gates through the LO buffer's coupling capacitors, and
+a one-sided load on LOQP or LOQN puts a common-mode LO on the quad gates,
+which takes RF pair margin. The lo_drive bench prints `lo_balance_pct`, the
+common mode (LOQP + LOQN)/2 at the LO frequency against the differential drive
+LOQP - LOQN, from their Fourier components over 73 whole LO periods at 0 dBm.
+The own row `lo_balance` holds it within 1%. It reads 0.044 to 0.058% at the
+four corners. With a capacitor added to LOQN alone in the extracted netlist,
+it read 0.97% for 15 fF and 1.87% for 30 fF at ss_hot, where the same 30 fF
+took only 7.9 mV of the RF pair margin, so a path slip of tens of fF passes
+every other row. These runs were made before the VB_LOIN branch was raised
+to 300 uA, which does not move the LO at the quad gates.
+
+The planted layout fault `tests/faults/loqn_long_exit.patch` brings LOQN out
+of the LO buffer at its top edge, along the bottom edge and up the right edge
+on a 3 um metal4 strap, while LOQP still drops straight out of its bottom
+plate. LVS matches, and the extraction gives LOQN 79.8 fF against 57.1 fF on
+LOQP. In the clean-clone CI run the LO balance read 1.41 to 1.67% under it,
+1.67% at ss_cold, and `lo_balance` failed at every corner.
 
 ## Use
 
@@ -318,13 +457,15 @@ The tests, which CI runs through `.ci/run`:
     make check
 
 `make check` builds the sequencer netlist, the leaf cell netlists and the
-drawn core from source, runs the measurement tests, runs `signoff run` on
-`signoff/core.toml` and `signoff/gibmix.toml`, and prints `signoff/pending`.
+four drawn blocks from source and extracts them, runs the measurement tests,
+runs `signoff run` on `signoff/core.toml`, `signoff/lo_buffer.toml`,
+`signoff/bias.toml` and `signoff/follower.toml` side by side, then on
+`signoff/gibmix.toml`, and prints `signoff/pending`.
 
 Outside CI, `make crossings` runs the shortest benches at the crossing
 corners, `make offset-split` reruns the offset samples with one block
-mismatched at a time, and `make plot` redraws the picture of the core and
-the datasheet's curves (it installs matplotlib into a virtual environment
+mismatched at a time, and `make plot` redraws the pictures of the core and
+the floorplan and the datasheet's curves (it installs matplotlib into a virtual environment
 under `build/`).
 
 ## Tools
@@ -341,12 +482,12 @@ While rows stand in `signoff/pending` the run ends with SIGNOFF OPEN.
 |---|---|
 | xschem/ | The six leaf cells (balun, gilbert, loads, lo_buffer, bias, follower) |
 | spice/ | rfcore, gibmix_core and gibmix, hand-written |
-| layout/ | Magic Tcl scripts of balun, gilbert, loads and rfcore |
+| layout/ | Magic Tcl scripts of balun, gilbert, loads, rfcore, lo_buffer, bias and follower |
 | rtl/ | The sequencer, gibmix_seq |
 | model/ | The real-number model and the fitting code |
 | flow/ | The OpenROAD flow configuration and constraints of the sequencer |
 | scripts/ | Synthesis of the sequencer, the writer of its SPICE netlist, the flow script, the crossing and offset-split runs and the plots |
 | benches/ | The ngspice testbenches, the wake-up measurement, the twin-coupling bench, the model bench, the sequencer testbenches |
-| signoff/ | The sign-off configurations (gibmix, core), their locked limits and the pending list |
+| signoff/ | The sign-off configurations (gibmix, core, lo_buffer, bias, follower), their limits (those of gibmix and core locked) and the pending list |
 | tests/ | Tests of the wake-up measurement, the twin-coupling bench and the fitting code, and the planted faults |
-| doc/ | The datasheet and its plots, the design review table, the design failures, the crossing corners and the picture of the core |
+| doc/ | The datasheet and its plots, the design review table, the design failures, the crossing corners and the pictures of the core and the floorplan |
