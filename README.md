@@ -437,7 +437,7 @@ four corners. With a capacitor added to LOQN alone in the extracted netlist,
 it read 0.97% for 15 fF and 1.87% for 30 fF at ss_hot, where the same 30 fF
 took only 7.9 mV of the RF pair margin, so a path slip of tens of fF passes
 every other row. These runs were made before the VB_LOIN branch was raised
-to 300 uA, which does not move the LO at the quad gates.
+to 300 uA, which moved the clean figure at ss_hot from 0.052 to 0.049%.
 
 The planted layout fault `tests/faults/loqn_long_exit.patch` brings LOQN out
 of the LO buffer at its top edge, along the bottom edge and up the right edge
