@@ -200,8 +200,9 @@ same machine.
 The whole of `.ci/run` took 18 min 17 s of wall time and 5,228 s of CPU on
 8 cores on a clean clone of the commit that drew the LO buffer, the bias
 tree and the followers, of which the six fault runs took 547 s and
-`signoff/gibmix.toml`'s benches 410 s. Before that drawing the same run took
-7 min 9 s and 1,963 s of CPU.
+`signoff/gibmix.toml`'s benches 410 s. A second clean-clone run, on the commit
+that added these documents, took 20 min 47 s and 6,030 s of CPU. Before the
+drawing the same run took 7 min 9 s and 1,963 s of CPU.
 
 ## Drawn core
 
