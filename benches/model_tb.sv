@@ -2,22 +2,25 @@
 
 // one or two RF tones into the model, and its outputs written from START_NS
 module model_tb #(
-    parameter real GAIN_DB      = 18.0,
-    parameter real SOFT_V       = 1.0,
-    parameter real CLIP_V       = 10.0,
-    parameter real CLIP_ORDER   = 8.0,
-    parameter real POLE_MHZ     = 200.0,
-    parameter real OFFSET_V     = 0.0,
-    parameter real VCM_V        = 0.9,
-    parameter real SETTLE_NS    = 250.0,
-    parameter real LO_SETTLE_NS = 20.0,
-    parameter real TONE_DBM     = -40.0,
-    parameter real FIRST_MHZ    = 10.0,
-    parameter real SECOND_MHZ   = 0.0,
-    parameter real LO_DELAY_NS  = 62.5,
-    parameter real START_NS     = 1000.0,
-    parameter real STOP_NS      = 2000.0,
-    parameter real STEP_NS      = 0.25
+    parameter real CORE_GAIN_DB     = 19.0,
+    parameter real CORE_SOFT_V      = 1.0,
+    parameter real CORE_CLIP_V      = 10.0,
+    parameter real FOLLOWER_GAIN_DB = -1.2,
+    parameter real FOLLOWER_SOFT_V  = 10.0,
+    parameter real FOLLOWER_CLIP_V  = 100.0,
+    parameter real CLIP_ORDER       = 8.0,
+    parameter real POLE_MHZ         = 200.0,
+    parameter real OFFSET_V         = 0.0,
+    parameter real VCM_V            = 0.9,
+    parameter real SETTLE_NS        = 250.0,
+    parameter real LO_SETTLE_NS     = 20.0,
+    parameter real TONE_DBM         = -40.0,
+    parameter real FIRST_MHZ        = 10.0,
+    parameter real SECOND_MHZ       = 0.0,
+    parameter real LO_DELAY_NS      = 62.5,
+    parameter real START_NS         = 1000.0,
+    parameter real STOP_NS          = 2000.0,
+    parameter real STEP_NS          = 0.25
 );
 
     localparam real PI = 3.14159265358979;
@@ -33,16 +36,19 @@ module model_tb #(
     int   record;
 
     gibmix_model #(
-        .GAIN_DB      (GAIN_DB),
-        .SOFT_V       (SOFT_V),
-        .CLIP_V       (CLIP_V),
-        .CLIP_ORDER   (CLIP_ORDER),
-        .POLE_MHZ     (POLE_MHZ),
-        .OFFSET_V     (OFFSET_V),
-        .VCM_V        (VCM_V),
-        .SETTLE_NS    (SETTLE_NS),
-        .LO_SETTLE_NS (LO_SETTLE_NS),
-        .STEP_NS      (STEP_NS)
+        .CORE_GAIN_DB     (CORE_GAIN_DB),
+        .CORE_SOFT_V      (CORE_SOFT_V),
+        .CORE_CLIP_V      (CORE_CLIP_V),
+        .FOLLOWER_GAIN_DB (FOLLOWER_GAIN_DB),
+        .FOLLOWER_SOFT_V  (FOLLOWER_SOFT_V),
+        .FOLLOWER_CLIP_V  (FOLLOWER_CLIP_V),
+        .CLIP_ORDER       (CLIP_ORDER),
+        .POLE_MHZ         (POLE_MHZ),
+        .OFFSET_V         (OFFSET_V),
+        .VCM_V            (VCM_V),
+        .SETTLE_NS        (SETTLE_NS),
+        .LO_SETTLE_NS     (LO_SETTLE_NS),
+        .STEP_NS          (STEP_NS)
     ) dut (
         .en_bias (en_bias),
         .en_lo   (en_lo),

@@ -3,32 +3,46 @@
 module seq_reset_tb;
 
     localparam real PERIOD_NS   = 31.25;
-    localparam int  CASES       = 3;
+    localparam int  STARTS      = 3;
+    localparam int  CASES       = 2 * STARTS;
     localparam int  HOLD_CYCLES = 8;
     localparam int  WAKE_CYCLES = 16;
     localparam real LATE_NS     = 100.0;
 
+    // The flip-flop models of the routed netlist switch one unit delay after
+    // their clock or clear, so there the outputs are sampled after it.
+`ifdef GATE_LEVEL
+    localparam real SAMPLE_NS = 2.0;
+`else
+    localparam real SAMPLE_NS = 0.001;
+`endif
+
     // one sample right after reset, then one at each clock edge
     localparam int MIN_SAMPLES = 2 * (HOLD_CYCLES + WAKE_CYCLES);
 
-    // cases
+    // how a case starts, first with CLK low, then again with CLK high
     localparam int STILL   = 0;
     localparam int RUNNING = 1;
     localparam int LATE    = 2;
 
-    logic [CASES-1:0] clk = '0;
+    localparam logic [CASES-1:0] CLOCK_HIGH = {{STARTS{1'b1}}, {STARTS{1'b0}}};
+
+    logic [CASES-1:0] clk = CLOCK_HIGH;
     logic [CASES-1:0] pd;
     logic [CASES-1:0] en_bias, en_lo, ready;
     bit   [CASES-1:0] armed = '0;
     bit   [CASES-1:0] done = '0;
+    bit   [CASES-1:0] awake = '0;
     int   samples [CASES];
     int   unknown_outputs;
 
     function automatic string case_name(input int index);
-        case (index)
-            STILL:   return "clock still at reset";
-            RUNNING: return "clock running from time zero";
-            default: return "PD driven after clock edges";
+        string level;
+        level = CLOCK_HIGH[index] ? "high" : "low";
+        case (index % STARTS)
+            STILL:   return {"clock still at reset, CLK ", level};
+            RUNNING: return {"clock running from time zero, CLK ", level, " at zero"};
+            default: return {"PD driven after clock edges, CLK ", level, " at zero"};
         endcase
     endfunction
 
@@ -53,13 +67,13 @@ module seq_reset_tb;
         );
 
         initial begin
-            if (index == STILL) #(HOLD_CYCLES * PERIOD_NS);
+            if (index % STARTS == STILL) #(HOLD_CYCLES * PERIOD_NS);
             forever #(PERIOD_NS / 2.0) clk[index] = ~clk[index];
         end
 
         always @(clk[index])
             if (armed[index]) begin
-                #0.001;
+                #(SAMPLE_NS);
                 sample(index);
             end
 
@@ -67,12 +81,12 @@ module seq_reset_tb;
         // The clear in the RTL is edge-triggered and would never see a PD that
         // starts at 1 through a declaration.
         initial begin
-            if (index == LATE) #(LATE_NS);
+            if (index % STARTS == LATE) #(LATE_NS);
             pd[index] = 1'b1;
-            #0.001;
+            #(SAMPLE_NS);
             sample(index);
 
-            if (index == STILL)
+            if (index % STARTS == STILL)
                 repeat (2 * HOLD_CYCLES - 1) begin
                     #(PERIOD_NS / 2.0);
                     sample(index);
@@ -85,6 +99,7 @@ module seq_reset_tb;
             repeat (WAKE_CYCLES) @(posedge clk[index]);
             #(PERIOD_NS / 4.0);
             armed[index] = 1'b0;
+            awake[index] = {en_bias[index], en_lo[index], ready[index]} === 3'b111;
             done[index] = 1'b1;
         end
     end
@@ -102,12 +117,20 @@ module seq_reset_tb;
         end
 
         for (int index = 0; index < CASES; index++)
+            if (!awake[index]) begin
+                $display("FAIL: %s did not end its wake-up with all three outputs high, so no figure is given",
+                         case_name(index));
+                $finish;
+            end
+
+        for (int index = 0; index < CASES; index++)
             if (samples[index] < MIN_SAMPLES) begin
                 $display("FAIL: %s took %0d samples, expected at least %0d, so no figure is given",
                          case_name(index), samples[index], MIN_SAMPLES);
                 $finish;
             end
-        $display("%0d, %0d and %0d samples of three outputs", samples[STILL], samples[RUNNING], samples[LATE]);
+        for (int index = 0; index < CASES; index++)
+            $display("%s: %0d samples of three outputs", case_name(index), samples[index]);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

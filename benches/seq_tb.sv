@@ -12,6 +12,8 @@ module seq_tb;
     localparam int  HOLD_CYCLES    = 8;
     localparam int  RELEASE_PHASES = 23;
     localparam int  CUTS           = 6;
+    localparam int  STOP_CYCLES    = 12;
+    localparam int  PULSES         = 6;
 
     // Edges land on whole picoseconds, so two edge times are taken as equal
     // within half a picosecond.
@@ -42,7 +44,9 @@ module seq_tb;
     real  rf = 0.0;
     real  bb_p, bb_n;
 
-    always #(PERIOD_NS / 2.0) clk = ~clk;
+    bit clock_held;
+
+    always #(PERIOD_NS / 2.0) if (!clock_held) clk = ~clk;
 
     gibmix_seq dut (
         .clk     (clk),
@@ -109,7 +113,7 @@ module seq_tb;
     real bias_rise_ns, lo_rise_ns, ready_rise_ns;
     real bias_fall_ns, lo_fall_ns, ready_fall_ns;
     int  bias_rises, lo_rises, ready_rises;
-    int  bias_edge;
+    int  bias_edge, lo_edge, ready_edge;
     int  rises_in_pd;
     int  drops;
     int  unknowns;
@@ -125,12 +129,14 @@ module seq_tb;
         if (pd === 1'b0) lo_rises++;
         else rises_in_pd++;
         lo_rise_ns = $realtime;
+        lo_edge = gclk_in_run;
     end
 
     always @(posedge ready) begin
         if (pd === 1'b0) ready_rises++;
         else rises_in_pd++;
         ready_rise_ns = $realtime;
+        ready_edge = gclk_in_run;
     end
 
     always @(negedge en_bias) begin
@@ -240,6 +246,26 @@ module seq_tb;
         endcase
     endfunction
 
+    // short PD pulses, each at an offset from a CLK rise
+    function automatic real pulse_offset(input int pulse);
+        case (pulse)
+            0:       return PERIOD_NS / 8.0;
+            1:       return PERIOD_NS * 5.0 / 8.0;
+            2:       return PERIOD_NS / 4.0;
+            3:       return PERIOD_NS * 3.0 / 4.0;
+            4:       return PERIOD_NS - 0.001;
+            default: return PERIOD_NS / 2.0 - 0.001;
+        endcase
+    endfunction
+
+    function automatic real pulse_width(input int pulse);
+        case (pulse)
+            0, 1:    return PERIOD_NS / 4.0;
+            2, 3:    return PERIOD_NS / 2.0;
+            default: return 0.002;
+        endcase
+    endfunction
+
     task automatic power_down_checks();
         check(gclk_in_pd == 0, $sformatf("%0d gated clock edges while PD was high", gclk_in_pd));
         check(clk_in_pd >= HOLD_CYCLES,
@@ -325,12 +351,10 @@ module seq_tb;
 
     int full_wakes;
     int cut_wakes;
+    int clock_stops;
+    int short_pulses;
 
-    task automatic wake(input real release_ns, input int stop, input real assert_ns);
-        real released_at, asserted_at;
-        logic [2:0] was_high;
-
-        // power-down before the release
+    task automatic hold_power_down(input real release_ns);
         repeat (HOLD_CYCLES) @(posedge clk);
         @(posedge clk);
         #(release_ns);
@@ -338,6 +362,10 @@ module seq_tb;
         check(rises_in_pd == 0, $sformatf("%0d output rises while PD was high", rises_in_pd));
         check({en_bias, en_lo, ready} === 3'b000,
               $sformatf("EN_BIAS %b EN_LO %b READY %b while PD was high", en_bias, en_lo, ready));
+    endtask
+
+    task automatic run_to(input int stop, input real assert_ns);
+        real released_at;
 
         // release
         bias_rises = 0;
@@ -385,9 +413,23 @@ module seq_tb;
             end
         endcase
         sequence_checks(stop, released_at);
+    endtask
 
-        // The outputs must fall at the PD edge itself, because the gated clock
-        // stops with PD and a synchronous clear would never come.
+    // The outputs must fall at the PD edge itself, because the gated clock
+    // stops with PD and a synchronous clear would never come.
+    task automatic fall_checks(input logic [2:0] was_high, input real asserted_at, input string when);
+        check(en_bias === 1'b0 && (!was_high[2] || magnitude(bias_fall_ns - asserted_at) < EDGE_NS),
+              $sformatf("EN_BIAS %b %s, last fall at %0.3f ns", en_bias, when, bias_fall_ns));
+        check(en_lo === 1'b0 && (!was_high[1] || magnitude(lo_fall_ns - asserted_at) < EDGE_NS),
+              $sformatf("EN_LO %b %s, last fall at %0.3f ns", en_lo, when, lo_fall_ns));
+        check(ready === 1'b0 && (!was_high[0] || magnitude(ready_fall_ns - asserted_at) < EDGE_NS),
+              $sformatf("READY %b %s, last fall at %0.3f ns", ready, when, ready_fall_ns));
+    endtask
+
+    task automatic power_down();
+        logic [2:0] was_high;
+        real asserted_at;
+
         was_high = {en_bias, en_lo, ready};
         pd = 1'b1;
         asserted_at = $realtime;
@@ -395,21 +437,104 @@ module seq_tb;
         clk_in_pd = 0;
         rises_in_pd = 0;
         #1.0;
-        check(en_bias === 1'b0 && (!was_high[2] || magnitude(bias_fall_ns - asserted_at) < EDGE_NS),
-              $sformatf("EN_BIAS %b 1 ns after PD, last fall at %0.3f ns", en_bias, bias_fall_ns));
-        check(en_lo === 1'b0 && (!was_high[1] || magnitude(lo_fall_ns - asserted_at) < EDGE_NS),
-              $sformatf("EN_LO %b 1 ns after PD, last fall at %0.3f ns", en_lo, lo_fall_ns));
-        check(ready === 1'b0 && (!was_high[0] || magnitude(ready_fall_ns - asserted_at) < EDGE_NS),
-              $sformatf("READY %b 1 ns after PD, last fall at %0.3f ns", ready, ready_fall_ns));
+        fall_checks(was_high, asserted_at, "1 ns after PD");
+    endtask
 
+    task automatic wake(input real release_ns, input int stop, input real assert_ns);
+        hold_power_down(release_ns);
+        run_to(stop, assert_ns);
+        power_down();
         if (stop == AFTER_READY) full_wakes++;
         else cut_wakes++;
+    endtask
+
+    // CLK is held for whole periods, so that its edges keep their phase.
+    task automatic stop_clock(input logic level, input string when);
+        logic [2:0] held;
+        int edges, events;
+        string what;
+
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        #(PERIOD_NS / 4.0);
+        held = {en_bias, en_lo, ready};
+        edges = gclk_in_run;
+        events = bias_rises + lo_rises + ready_rises + drops;
+        clock_held = 1'b1;
+        #(STOP_CYCLES * PERIOD_NS);
+
+        what = $sformatf("with CLK stopped %s %s", level ? "high" : "low", when);
+        check(clk === level && gclk_in_run == edges,
+              $sformatf("CLK %b and %0d gated clock edges %s", clk, gclk_in_run - edges, what));
+        check({en_bias, en_lo, ready} === held && bias_rises + lo_rises + ready_rises + drops == events,
+              $sformatf("EN_BIAS %b EN_LO %b READY %b and %0d output edges %s, from %b%b%b", en_bias, en_lo, ready,
+                        bias_rises + lo_rises + ready_rises + drops - events, what, held[2], held[1], held[0]));
+        clock_held = 1'b0;
+    endtask
+
+    // A wake-up with the clock stopped before READY, then again after it.
+    task automatic stopped_wake(input int stop, input logic level);
+        hold_power_down(PERIOD_NS / 4.0);
+        run_to(stop, PERIOD_NS / 4.0);
+        stop_clock(level, stop == BEFORE_LO ? "between EN_BIAS and EN_LO" : "between EN_LO and READY");
+
+        // the rest of the sequence, counted in gated clock edges
+        await(READY_ON, READY_CYCLES + 1);
+        check(seen, "READY did not rise after the clock came back");
+        if (seen) settling_checks();
+        check(bias_rises == 1 && lo_rises == 1 && ready_rises == 1,
+              $sformatf("EN_BIAS, EN_LO and READY rose %0d, %0d and %0d times across a clock stop",
+                        bias_rises, lo_rises, ready_rises));
+        check(lo_edge - bias_edge == LO_CYCLES,
+              $sformatf("EN_LO %0d gated clock edges after EN_BIAS across a clock stop, expected %0d",
+                        lo_edge - bias_edge, LO_CYCLES));
+        check(ready_edge - bias_edge == READY_CYCLES,
+              $sformatf("READY %0d gated clock edges after EN_BIAS across a clock stop, expected %0d",
+                        ready_edge - bias_edge, READY_CYCLES));
+        check(drops == 0, $sformatf("%0d output falls while PD was low", drops));
+        check(unknowns == 0, $sformatf("%0d clock periods with an unknown output", unknowns));
+
+        stop_clock(~level, "after the wake-up");
+        repeat (HOLD_CYCLES) @(posedge clk);
+        #(PERIOD_NS / 4.0);
+        check({en_bias, en_lo, ready} === 3'b111 && drops == 0 && unknowns == 0,
+              $sformatf("EN_BIAS %b EN_LO %b READY %b, %0d falls and %0d unknown periods after the clock came back",
+                        en_bias, en_lo, ready, drops, unknowns));
+        power_down();
+        clock_stops++;
+    endtask
+
+    // A PD pulse shorter than a cycle at an offset from a CLK rise, in a
+    // wake-up or after it, must clear every output at once and be followed by
+    // a whole new sequence.
+    task automatic short_pulse(input int stop, input real offset_ns, input real width_ns);
+        logic [2:0] was_high;
+        real asserted_at;
+
+        hold_power_down(PERIOD_NS / 4.0);
+        run_to(stop, offset_ns);
+
+        was_high = {en_bias, en_lo, ready};
+        pd = 1'b1;
+        asserted_at = $realtime;
+        gclk_in_pd = 0;
+        rises_in_pd = 0;
+        #(width_ns);
+        fall_checks(was_high, asserted_at, $sformatf("at the end of a %0.3f ns PD pulse", width_ns));
+        check(gclk_in_pd == 0 && rises_in_pd == 0,
+              $sformatf("%0d gated clock edges and %0d output rises in a %0.3f ns PD pulse",
+                        gclk_in_pd, rises_in_pd, width_ns));
+
+        run_to(AFTER_READY, PERIOD_NS / 4.0);
+        power_down();
+        short_pulses++;
     endtask
 
     task automatic report();
         if (reported) return;
         reported = 1'b1;
-        $display("%0d checks, %0d full wake-ups, %0d cut by PD", checks, full_wakes, cut_wakes);
+        $display("%0d checks, %0d full wake-ups, %0d cut by PD, %0d with clock stops, %0d cut by a short PD pulse",
+                 checks, full_wakes, cut_wakes, clock_stops, short_pulses);
         $display("failures = %0d", failures);
         $finish;
     endtask
@@ -428,12 +553,26 @@ module seq_tb;
             planned += planned_checks(AFTER_READY);
         end
 
+        // clock stops
+        stopped_wake(BEFORE_LO, 1'b0);
+        stopped_wake(BEFORE_READY, 1'b1);
+        planned += planned_checks(BEFORE_LO) + planned_checks(BEFORE_READY) + 2 * 15;
+
+        // PD pulses shorter than a cycle, in a wake-up and after it
+        for (int pulse = 0; pulse < PULSES; pulse++) begin
+            short_pulse(pulse % 3, pulse_offset(pulse), pulse_width(pulse));
+            short_pulse(AFTER_READY, pulse_offset(pulse), pulse_width(pulse));
+            planned += planned_checks(pulse % 3) + planned_checks(AFTER_READY) + 2 * 21;
+        end
+
         repeat (HOLD_CYCLES) @(posedge clk);
         power_down_checks();
         planned += 3;
 
         check(full_wakes == RELEASE_PHASES, $sformatf("%0d full wake-ups run, expected %0d", full_wakes, RELEASE_PHASES));
         check(cut_wakes == CUTS, $sformatf("%0d cut wake-ups run, expected %0d", cut_wakes, CUTS));
+        check(clock_stops == 2, $sformatf("%0d wake-ups with clock stops run, expected 2", clock_stops));
+        check(short_pulses == 2 * PULSES, $sformatf("%0d short PD pulses run, expected %0d", short_pulses, 2 * PULSES));
         check(checks >= planned, $sformatf("%0d checks made, expected %0d", checks, planned));
         report();
     end

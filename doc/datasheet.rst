@@ -23,8 +23,11 @@ Features
 - 15.09 mA active at 1.8 V, 0.42 uA in power-down at 1.98 V and 105 C.
 - READY 406 ns after the release of PD, at least 176 ns after the last bias
   current has settled.
-- A real-number SystemVerilog model (``model/gibmix_model.sv``), fitted at
-  each corner, within 0.06 dB of the transistors.
+- IIP3 of -5.55 dBm or more at every corner (-3.26 dBm typical), from a
+  two-tone run on transistors.
+- A real-number SystemVerilog model (``model/gibmix_model.sv``), assembled at
+  each corner from runs of the core and the follower apart, whose gain lies
+  within 0.051 dB of the whole core on the same netlists.
 
 Block diagram
 -------------
@@ -138,8 +141,8 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from one run of ``signoff run signoff/gibmix.toml`` in
-``.ci/run`` on a clean clone of the commit that drew the LO buffer, the bias
-tree and the followers. Min and max are over the four signed-off
+``.ci/run`` on a clean clone of the commit that assembled the model from
+block runs and added the two-tone run and the averaged noise figure. Min and max are over the four signed-off
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot
 (1.62 V, 105 C, low R, high C) and ff_hot (1.98 V, 105 C, low R and C). Typ is
 tt.
@@ -211,26 +214,42 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - E
      - offset
    * - IIP3
+     - two tones 10 and 15 MHz from the LO, -25 dBm each, worse side
+     - -5.55
+     - -3.26
+     - -1.71
+     - dBm
+     - E
+     - twotone
+   * - IIP3 of the model
      - two tones 10 and 11 MHz from the LO, -30 dBm each
-     - -2.90
-     - -2.17
-     - -1.03
+     - -3.18
+     - -1.74
+     - -0.78
      - dBm
      - M
      - model
-   * - Noise figure, double sideband
-     - estimate from .noise, quad at its balanced point
+   * - Noise figure, double sideband, quad at its balanced point
+     - estimate from .noise, the specification's definition
      - 13.79
      - 14.45
      - 15.89
      - dB
      - E
      - noise
+   * - Noise figure, double sideband, quad averaged over the LO period
+     - estimate from .noise at 32 instants of the LO period
+     - 7.66
+     - 8.28
+     - 10.54
+     - dB
+     - E
+     - noise
    * - Baseband pole
      - fitted from the gain at 10 and 50 MHz
-     - 166.9
-     - 204.2
-     - 252.6
+     - 166.3
+     - 203.1
+     - 250.7
      - MHz
      - M
      - model
@@ -275,16 +294,27 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - E+S
      - wakeup
 
-The model's conversion gain, assembled from the block runs, is 14.96 dB at
-ss_hot, 18.66 dB at tt and 20.79 dB at ss_cold, and lies within 0.027 to
-0.052 dB of the transistors at every corner. Its gain at -20 dBm less its
-small-signal gain is -0.17 to -0.11 dB.
+The model's conversion gain, assembled from runs of the core and of the
+follower apart, is 14.96 dB at ss_hot, 18.66 dB at tt and 20.79 dB at
+ss_cold. It lies 0.026 to 0.051 dB above the whole core with its follower on
+the same netlists, and its compression at -20 dBm within 0.042 dB. That
+comparison checks the split of the model into blocks and the model's
+arithmetic, not the netlists, which both sides share. The model's IIP3 is
+0.8 to 2.4 dB above the transistors' (most at ss_cold), because its clip is
+fitted to the one-tone compression, so the IIP3 row above is the transistor
+figure.
 
-The noise figure is an estimate and a pessimistic one. ngspice has no
-periodic noise analysis, so the quad is held at its balanced point, where
-its noise is largest, and its own noise at 2.45 GHz is counted in the front
-term as well as at the baseband output. Noise folded from the LO harmonics,
-LO buffer noise near the carrier and mismatch are left out.
+Both noise figures are estimates, because ngspice has no periodic noise
+analysis. The specification defines the noise figure with the quad held at
+its balanced point, where its noise is largest, and that estimate also counts
+the quad's own noise at 2.45 GHz in the front term as well as at the
+baseband output. The averaged figure holds the quad gates at 32 instants of
+the LO period and averages the quad's white noise in power and its flicker
+noise in amplitude (after Terrovitis and Meyer, noise in current-commutating
+CMOS mixers, IEEE Journal of Solid-State Circuits, 1999), without the
+quad's noise at 2.45 GHz in the front term. Both leave out the noise that the
+quad's common-source capacitance converts at twice the LO, noise folded from
+the LO harmonics, LO buffer noise near the carrier and mismatch.
 
 Power-down and wake-up
 ----------------------
@@ -323,12 +353,16 @@ the sequence again.
      - ten cycles, at most 406.25 ns after the release
 
 The sequencer (``rtl/gibmix_seq.sv``) is 43 kit cells and 30 tap cells
-(529 um2) after the stock OpenROAD flow on sky130hd. The routed layout has no violation, and its worst
-slack with a 5% derate is 0.154 ns (hold, at the fast corner); the worst
-setup slack is 12.36 ns at the slow corner (``flow`` bench). The
-self-checking sequencer bench around the model (``logic`` bench, PD released
-at 23 phases of the clock) and the reset test pass with no failure and no
-unknown output.
+(529 um2) after the stock OpenROAD flow on sky130hd. The routed layout has no
+violation, and its worst slack with a 5% derate over the kit's ss 100 C,
+ss -40 C (both 1.60 V) and ff -40 C 1.95 V Liberty is 0.154 ns (hold, ff);
+the worst setup slack is 12.36 ns (ss -40 C). OpenSTA's ``check_setup`` and
+minimum-pulse-width check report nothing (``flow`` bench). The self-checking
+sequencer bench around the model (``logic`` bench: PD released at 23 phases
+of the clock, the clock stopped inside and after a wake-up, PD pulses
+shorter than a cycle) and the reset test, with the clock starting low and
+high, pass with no failure and no unknown output, and so does the reset test
+on the routed netlist.
 
 Area
 ----
@@ -343,11 +377,11 @@ is not known.
 Not met and not built
 ---------------------
 
-- The double-sideband noise figure estimate is 14.45 dB at tt, 15.89 dB at
-  ss_hot and 15.47 dB at ff_hot, over the 14 dB of its stretch row (13.79 dB
-  at ss_cold). The row gates nothing. The quad at its balanced point sets
-  97% of the baseband output noise, so a time-varying noise analysis would
-  read lower, but none has been run.
+- The double-sideband noise figure estimate at the quad's balanced point,
+  which the specification defines, is 14.45 dB at tt, 15.89 dB at ss_hot and
+  15.47 dB at ff_hot, over the 14 dB of its stretch row (13.79 dB at
+  ss_cold). The row gates nothing. Averaged over the LO period the estimate
+  is 7.66 to 10.54 dB.
 - The macro is not drawn as one cell: the wires between the four drawn
   blocks are estimates from the floorplan.
 - The offset has no trim.
@@ -357,16 +391,15 @@ Curves
 ------
 
 The curves are generated by ``scripts/datasheet_plots.py`` (``make plot``)
-and committed. Each comes from ``signoff sim`` on the extracted ``rfcore``
-with the LO buffer, bias tree and followers on their schematics, run after
-the core's wiring was redrawn and the wakeup bench shortened. They were not
-rerun after the three blocks were drawn.
+and committed. Each comes from ``signoff sim`` on the extracted ``rfcore``,
+LO buffer, bias tree and followers, run on the commit that assembled the
+model from block runs.
 
 .. figure:: plots/gain_lo_power.png
 
    Conversion gain against LO power, RF -40 dBm 10 MHz above the LO, at tt
    and ss_hot (``signoff sim benches/plots.toml gain_lo``). From 0 to
-   -6 dBm of LO the gain falls 0.39 dB at tt and 1.10 dB at ss_hot.
+   -6 dBm of LO the gain falls 0.43 dB at tt and 1.18 dB at ss_hot.
 
 .. figure:: plots/s11.png
 
@@ -375,10 +408,12 @@ rerun after the three blocks were drawn.
 
 .. figure:: plots/compression.png
 
-   Gain against RF level less the gain at -40 dBm at tt, transistor points
-   and the fitted model (``signoff sim signoff/gibmix.toml model``). The
-   input 1 dB compression point is about -12.2 dBm on the transistors,
-   interpolated between -15 and -10 dBm, and -11.4 dBm on the model.
+   Gain against RF level less the gain at -40 dBm at tt: the core alone at
+   OUTP and OUTN into the follower's gate capacitance, the whole core at
+   BB_P and BB_N at -40 and -20 dBm, and the model assembled from the block
+   runs (``signoff sim signoff/gibmix.toml model``). The core's input 1 dB
+   compression point is about -11.3 dBm, interpolated between -15 and
+   -10 dBm, and the model's -10.8 dBm.
 
 .. figure:: plots/wakeup.png
 

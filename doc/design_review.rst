@@ -312,6 +312,140 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        tt. ``tests/test_twins.py`` checks the bench on netlists with known
        couplings, both orders of each pair, and missing or garbled input.
      - covered
+   * - R24
+     - G_rfcore was read at OUTP and OUTN inside the whole core with the
+       real follower on them, and the compression limits were fitted to the
+       whole-core run whose gain the model was compared with, so
+       ``model_agreement`` and ``model_compression`` were close to
+       identities.
+     - check cannot fail
+     - The model bench now builds the model from block runs alone. The core
+       (``gibmix_core`` with the follower cut out by ``split_subcircuit``)
+       runs into the follower's gate capacitance, which the follower-alone
+       AC run measures (63.0 to 65.4 fF a side; the bench fails if the gate
+       conductance is not small). The follower runs alone from the core's
+       output impedance, in AC and in transient at the core's output
+       amplitude of each level. The model has a core stage and a follower
+       stage, each with its own compression fitted from its own runs. The
+       whole core with its follower runs only at -40 and -20 dBm, to be
+       compared with. The bench prints ``compression_error_db`` beside
+       ``gain_error_db``: at most 0.042 dB and 0.051 dB (ss_cold). The
+       planted fault ``model_output_halves.patch`` puts the whole
+       differential on each output inside the model, 6.05 dB of gain
+       error at tt, and must fail ``model_agreement``. Under
+       ``follower_tail_starved.patch`` the model reads -2.34 dB of
+       compression at ss_cold against -4.58 dB on the transistors, so the
+       fault is still caught, and the gap shows what a one-pole model of a
+       starved follower leaves out.
+     - covered
+   * - R25
+     - IIP3 came from the model alone, whose order-8 clip was chosen by
+       trial.
+     - datasheet figure from the wrong source
+     - The ``twotone`` bench runs the whole core on the four extracted
+       blocks with two -25 dBm tones 10 and 15 MHz above the LO (a 200 ns
+       common period) and reads the products at 5 and 20 MHz over that
+       period. The own row ``iip3_transistors`` holds the worse side at the
+       stretch limit, -8 dBm or more, at every corner: -5.55 dBm at worst
+       (ss_cold). The model's IIP3 stays on the ``iip3`` stretch row and
+       reads 0.8 to 2.4 dB higher. Outside CI, at tt, a run 3 dB lower
+       moved the products by 8.7 to 8.8 dB and IIP3 by less than 0.11 dB, a
+       5 ps step moved it by 0.02 dB, and a lone tone left a product floor
+       about 60 dB below the products.
+     - covered
+   * - R26
+     - A settling fit that saw no movement returned 0, and the LO delay was
+       clamped to the model's time step.
+     - check cannot fail
+     - ``fit.settle_time`` fails when the signal never leaves the band after
+       the start, so an enable that moves nothing fails the bench, and the
+       clamp is gone. The model bench prints ``bias_settle_ns`` (90.4 to
+       135.0 ns) and ``lo_settle_ns`` (5.3 to 7.8 ns) at every corner. The
+       logic bench keeps the model's settling delay at the 250 ns of
+       ``settle_from_bias``. ``tests/test_fit.py`` and
+       ``tests/test_model_assembly.py`` each check a flat record.
+     - covered
+   * - R27
+     - No test ran the bench's assembly, and the Rapp limit in
+       SystemVerilog was never reached.
+     - check cannot fail
+     - ``tests/test_model_assembly.py`` writes block records with known
+       answers (a 30 MHz pole, follower gains that differ at 1 kHz, 10 MHz
+       and 50 MHz, a known core compression, a whole core 0.30 dB below
+       the model) and runs the bench's ``assemble`` and ``evaluate`` on
+       them, Icarus included. Three mutants of ``benches/model.py`` were
+       run against it and each failed it: the low-frequency gain taken
+       without its pole factor, the follower's gain at 1 kHz used for the
+       pole, and the gain error's sign turned. ``tests/test_fit.py`` runs
+       the model with the core clip and with the follower clip reached and
+       compares the compression with ``fit.describing``.
+     - covered
+   * - R28
+     - The flow's timing run printed only the worst slack, had no
+       pulse-width check, and timed the slow corner at ss -40 C alone.
+     - check can pass a broken design
+     - ``scripts/flow_seq.sh`` runs ``check_setup -verbose`` and the
+       minimum-pulse-width check at each corner and fails on any line that
+       they report, on any log line of a form it does not expect, and when
+       the worst pulse width is not reported as met. It times the routed
+       layout at ss 100 C 1.60 V, ss -40 C 1.60 V and ff -40 C 1.95 V and
+       prints each setup and hold slack; the worst is 0.154 ns (hold,
+       fast), the worst setup 12.36 ns (ss -40 C). Throw-away runs outside
+       the project with the clock or the output delays taken out of the
+       SDC, or a 16 ns pulse-width limit, each failed the bench.
+     - covered
+   * - R29
+     - The sequencer bench never stopped the clock or sent a PD pulse
+       shorter than a cycle, and the reset test always started with the
+       clock low and ran only on the RTL.
+     - untested mode change
+     - ``benches/seq_tb.sv`` stops the clock for 12 cycles between EN_BIAS
+       and EN_LO (low) and between EN_LO and READY (high), and again after
+       READY, and sends six PD pulses of 2 ps to half a cycle at offsets
+       across both clock edges, during a wake-up and after it.
+       ``benches/seq_reset_tb.sv`` runs its three cases again with the clock
+       high at time zero. The gated clock is then unknown until the first
+       clock fall after PD is driven, while every output is known, since PD
+       holds every register in its clear. The logic bench reports 1,250
+       checks and no failure, and no unknown output.
+     - covered
+   * - R30
+     - The RTL said the latch clock gate never passes a runt pulse, while
+       its enable comes straight from the asynchronous PD.
+     - comment claims too much
+     - The comment in ``rtl/gibmix_seq.sv`` now says that a PD edge near a
+       clock rise can leave a runt, why every register on the gated clock
+       is then in or leaving its clear, and that STA cannot check it.
+     - read at review
+   * - R31
+     - The noise estimate held the quad at its balanced point, where its
+       noise is largest, and counted it at RF and at baseband.
+     - figure from the wrong method
+     - The ``noise`` bench (``benches/noise.py``) also runs the core with
+       the LO buffer taken out and the quad gates held by ideal sources at
+       32 instants of the last LO period of its transient, and sums the
+       quad's device contributions at 10 MHz: white noise averaged in
+       power, as Terrovitis and Meyer average the cyclostationary noise of
+       the quad, and flicker noise averaged in amplitude, since it reaches
+       the baseband only directly. Flicker noise is 83% of the averaged
+       quad noise power at 10 MHz at tt (95% at the balanced point).
+       The front term leaves out the quad's own noise at 2.45 GHz (18.5 to
+       25.3% of it). ``nf_dsb_avg_db`` reads 7.66 to 10.54 dB (ss_hot).
+       64 instants moved it by 0.001 dB, and the held run at the balanced
+       point gives the balanced-point quad noise to the last printed digit.
+     - covered
+   * - R32
+     - The README and the datasheet said the model lies within 0.05 dB of
+       the transistors, as if it had been checked against an independent
+       circuit.
+     - claim too strong
+     - Both now say what each model row checks: ``model_agreement`` the
+       split into block runs against the whole core on the same netlists,
+       ``model_gain`` and ``model_compression`` the model's own figures,
+       which move with a circuit slip in a block, and ``iip3`` the model's
+       two-tone figure, which the transistor row ``iip3_transistors`` now
+       stands beside.
+     - read at review
    * - R33
      - The follower fault patched only the schematic, so once the follower
        was drawn every bench would simulate the unchanged drawing and the
@@ -341,6 +475,19 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
      - covered; the clean-clone CI took 7 min 9 s of wall time, and
        18 min 17 s once the LO buffer, the bias tree and the followers were
        drawn
+   * - R35
+     - The reset test on the flow's netlist was planned in the sequencer
+       bench, which has no routed netlist.
+     - blocks sequencer rows
+     - ``scripts/flow_seq.sh`` compiles ``benches/seq_reset_tb.sv`` with
+       ``GATE_LEVEL`` against the routed ``6_final.v`` and the kit's
+       functional cell models in its own run folder, with the clock
+       starting low and high, and prints ``routed_unknown_outputs``, held
+       at zero by the own row ``sequencer_reset_routed``. It samples 2 ns
+       after each event, past the flip-flop models' unit delay, and every
+       case must end its wake-up with all three outputs high before a
+       figure is printed.
+     - covered
    * - R36
      - The example layout fault, one LO buffer load drawn with one unit
        fewer, fails LVS, which compares sizes, so no simulated row would be
@@ -368,6 +515,15 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        (README, Block configurations): -0.3875 dB for the LO buffer,
        66.53 mV for the bias tree, 14.932 dB for the followers and the core.
      - covered
+   * - R38
+     - The plan moved the locked noise_figure row to the averaged method,
+       while the specification defines it at the quad's balanced point.
+     - row describes the wrong method
+     - ``nf_dsb_db`` is computed as before, the same to the last printed
+       digit (14.45 dB at tt, 15.89 dB at ss_hot), and stays on the locked
+       stretch row. ``nf_dsb_avg_db`` has its own stretch row,
+       ``noise_figure_averaged``, at the same 14 dB.
+     - covered; noise_figure stays missed at tt, ss_hot and ff_hot
    * - Logic fault
      - READY counted from the PD release rather than from EN_BIAS comes
        before the analog path has settled.

@@ -453,3 +453,27 @@ voltage), VB_LOIN is within 2 mV of final about 55 ns after EN_BIAS at
 ss_cold, and the step reads 6.2 mV at ss_cold and 5.5 mV at ss_hot
 (``signoff sim signoff/gibmix.toml wakeup``, every block extracted). The
 supply current grows by 0.2 mA.
+
+Routed reset test sampled inside the unit delay
+-----------------------------------------------
+
+The first run of the reset test on the routed netlist counted 18 unknown
+outputs, none of which the RTL run showed. The testbench sampled the outputs
+1 ps after each clock edge and after PD, while the kit's functional flip-flop
+models switch one unit delay (1 ns) after their clock or clear, so the
+samples fell before the first clear had reached the outputs. With
+``GATE_LEVEL`` the testbench now samples 2 ns after each event, and every
+case must end its wake-up with all three outputs high before a figure is
+printed, so that a netlist stuck low cannot pass. The count is 0 with the
+clock starting low and high.
+
+Too few instants for the averaged noise figure
+----------------------------------------------
+
+With the quad gates held at 16 instants of the LO period, the averaged noise
+figure moved by 0.06 dB with the phase of the instant grid. The quad is near
+its balanced point for only about 20 ps at each crossing, and the
+balanced-point quad noise is about five times the average, so one instant
+more or less near a crossing moved the mean. At 32 instants the figure moves
+by 0.001 dB when the instants are doubled to 64, at about 5 s of CPU for the
+32 runs.

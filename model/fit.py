@@ -222,7 +222,7 @@ def settle_time(times, values, start, band, final_window):
         if time >= start and abs(value - level) > limit:
             last = index
     if last is None:
-        return 0.0
+        raise FitError(f"no movement outside {band * 100:.3g}% of the final value after the start, so nothing settled")
     if times[last] >= end - final_window:
         raise FitError(f"still outside {band * 100:.3g}% of the final value in the final window")
     return times[last + 1] - start

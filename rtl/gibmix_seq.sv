@@ -21,8 +21,12 @@ module gibmix_seq #(
     logic [COUNT_WIDTH-1:0] count;
 
     // clock gate
-    // The kit latch gate is used so that a PD edge close to a CLK edge can
-    // never leave a runt pulse on the register clock.
+    // the gate enable comes straight from the asynchronous pd, so a pd edge
+    // near a clk rise can leave a runt pulse on gclk. when pd rises, every
+    // register on gclk is already in its asynchronous clear. when pd falls,
+    // the synchroniser can at worst take a runt as an edge, which moves the
+    // release by one cycle, and sequence_reset holds the sequence registers
+    // until sync[1] is set. STA cannot check this, as pd is asynchronous.
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk),
         .GATE (~pd),

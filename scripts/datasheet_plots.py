@@ -19,13 +19,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fit  # noqa: E402
+import model as model_bench  # noqa: E402
 import wake  # noqa: E402
 
 BUILD = "build/plots"
 STAGING = "build/plots/png"
 OUTPUT = "doc/plots"
 GENERATOR = "scripts/datasheet_plots.py"
-NETLIST = "extracted rfcore with the schematic LO buffer, bias and follower"
+NETLIST = "extracted rfcore, LO buffer, bias and follower"
 CORES = 3
 
 CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold")
@@ -38,6 +39,7 @@ S11_BAND_HZ = (2.3e9, 2.5e9)
 UPPER_BAND_HZ = (2.4e9, 2.5e9)
 FIRST_IF = 10e6
 LEVELS_DBM = (-40.0, -30.0, -20.0, -15.0, -10.0)
+WHOLE_DBM = (-40.0, -20.0)
 MODEL_DBM = (-40.0, -5.0)
 SETTLE_BAND = 0.02
 FINAL_WINDOW = 20e-9
@@ -195,28 +197,29 @@ def s11_curves(runs):
 
 
 def compression_curves(run):
+    """Core and whole-core points of the model run, and the model's curve from its own parameters."""
+    folder = run.folder
+    parameters, blocks = model_bench.assemble(folder, TT_VDD)
+    agree(f"{run.name} core_compression_db", blocks["core_compression_db"], run.figure("core_compression_db"), 0.01)
+    agree(f"{run.name} transistor_compression_db", blocks["transistor_compression_db"], run.figure("transistor_compression_db"), 0.01)
+
+    # the core alone at OUTP and OUTN, against its own gain at -40 dBm
     gains = {}
     for level in LEVELS_DBM:
-        record = fit.read_columns(run.path(f"core_level_{level:g}.dat"), ("bbp", "bbn"))
-        output = [p - n for p, n in zip(record["bbp"], record["bbn"])]
-        gains[level] = fit.decibels(abs(fit.tone(record["time"], output, FIRST_IF)) / fit.available_amplitude(level))
-    points = [gains[level] - gains[LEVELS_DBM[0]] for level in LEVELS_DBM]
-    agree(f"{run.name} transistor_gain_db", gains[LEVELS_DBM[0]], run.figure("transistor_gain_db"), 0.01)
-    agree(f"{run.name} transistor_compression_db", points[LEVELS_DBM.index(-20.0)], run.figure("transistor_compression_db"), 0.01)
+        name = "core_tones" if level == LEVELS_DBM[0] else f"core_level_{level:g}"
+        output, _ = model_bench.tone_at(folder, name, "outp", "outn", FIRST_IF)
+        gains[level] = fit.decibels(abs(output) / fit.available_amplitude(level))
+    core = [gains[level] - gains[LEVELS_DBM[0]] for level in LEVELS_DBM]
+    whole = [0.0, blocks["transistor_compression_db"]]
 
-    # the fit matched the drive at 10 MHz with its limits scaled by the same pole factor
-    pole_factor = 1 / math.hypot(1, FIRST_IF / (run.figure("pole_mhz") * 1e6))
-    gain_at_if = 10 ** ((run.figure("rfcore_gain_db") + run.figure("follower_gain_db")) / 20)
-    soft = run.figure("soft_limit_v") * pole_factor
-    clip = run.figure("clip_v") * pole_factor
-
-    def model(level):
-        return fit.decibels(fit.describing(gain_at_if * fit.available_amplitude(level), soft, clip))
-
-    steps = int(round((MODEL_DBM[1] - MODEL_DBM[0]) / 0.25))
-    levels = [MODEL_DBM[0] + 0.25 * index for index in range(steps + 1)]
-    curve = [model(level) for level in levels]
-    return points, levels, curve, compression_point(LEVELS_DBM, points), compression_point(levels, curve)
+    # the model in Icarus, a run a level
+    steps = int(round((MODEL_DBM[1] - MODEL_DBM[0]) / 0.5))
+    levels = [MODEL_DBM[0] + 0.5 * index for index in range(steps + 1)]
+    work = os.path.join(BUILD, "model_curve")
+    os.makedirs(work, exist_ok=True)
+    model = [model_bench.model_gain_db(work, f"level_{index}", parameters, level) for index, level in enumerate(levels)]
+    curve = [gain - model[0] for gain in model]
+    return core, whole, levels, curve, compression_point(LEVELS_DBM, core), compression_point(levels, curve)
 
 
 def compression_point(levels, compression):
@@ -304,10 +307,11 @@ def plot_s11(curves, runs):
 
 
 def plot_compression(result, run):
-    points, levels, curve, _, _ = result
+    core, whole, levels, curve, _, _ = result
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(levels, curve, color="tab:blue", label="model fit")
-    axes.plot(LEVELS_DBM, points, linestyle="none", marker="o", color="black", label="transistor, tt")
+    axes.plot(levels, curve, color="tab:blue", label="model, from the block runs")
+    axes.plot(LEVELS_DBM, core, linestyle="none", marker="o", color="black", label="core at OUTP, OUTN, tt")
+    axes.plot(WHOLE_DBM, whole, linestyle="none", marker="s", color="tab:red", label="whole core at BB_P, BB_N, tt")
     axes.axhline(-1, color="black", linestyle="--", linewidth=1, label="-1 dB")
     axes.set_xlim(*MODEL_DBM)
     axes.set_xlabel("RF power (dBm)")
@@ -316,7 +320,7 @@ def plot_compression(result, run):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=9, loc="lower left")
     figure.tight_layout()
-    caption = f"Compression at tt, transistor points and the fitted model, {NETLIST}."
+    caption = f"Compression at tt, core and whole-core transistor points and the model assembled from the block runs, {NETLIST}."
     return save(figure, "compression.png", caption, run.text)
 
 
@@ -387,9 +391,10 @@ def main():
         print(f"gain {corner}: " + ", ".join(f"{gain:.2f} dB at {level:g} dBm" for level, gain in zip(LO_DBM, gains)))
     for corner, (_, _, band, upper) in s11_data.items():
         print(f"s11 {corner}: worst {band:.2f} dB from 2.3 to 2.5 GHz, {upper:.2f} dB from 2.4 to 2.5 GHz")
-    points, _, _, transistor_point, model_point = compression
-    print("compression tt: " + ", ".join(f"{value:.2f} dB at {level:g} dBm" for level, value in zip(LEVELS_DBM, points)))
-    print(f"input 1 dB compression: transistor {describe_point(transistor_point)} between its points, model {describe_point(model_point)}")
+    core, whole, _, _, core_point, model_point = compression
+    print("core compression tt: " + ", ".join(f"{value:.2f} dB at {level:g} dBm" for level, value in zip(LEVELS_DBM, core)))
+    print(f"whole core compression tt: {whole[1]:.2f} dB at {WHOLE_DBM[1]:g} dBm")
+    print(f"input 1 dB compression: core {describe_point(core_point)} between its points, model {describe_point(model_point)}")
     print("wakeup tt: " + ", ".join(f"{name} {wakeup.figure(name):g} ns" for name in ("ready_ns", "settle_ns", "ready_margin_ns")))
     print(f"simulated and plotted in {time.time() - started:.0f} s")
     return 0

@@ -150,6 +150,12 @@ class SettleTest(unittest.TestCase):
         with self.assertRaises(FitError):
             fit.settle_time(times, values, 0, 0.02, 50e-9)
 
+    def test_flat_record(self):
+        # an enable that moves nothing must not read as settled at once
+        times, values = sampled(lambda t: 1.0, 0, 600e-9, 6000)
+        with self.assertRaises(FitError):
+            fit.settle_time(times, values, 10e-9, 0.02, 50e-9)
+
     def test_no_rise(self):
         with self.assertRaises(FitError):
             fit.rise([0, 1e-9, 2e-9], [1.8, 1.8, 0.0], 0.9)
@@ -242,7 +248,9 @@ class ModelTest(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def figures(self, **changes):
-        parameters = dict(GAIN_DB=20.0, SOFT_V=0.5, CLIP_V=1e3, CLIP_ORDER=fit.CLIP_ORDER, POLE_MHZ=1e5, OFFSET_V=0.0, VCM_V=0.9, SETTLE_NS=150.0, LO_SETTLE_NS=10.0)
+        parameters = dict(
+            CORE_GAIN_DB=20.0, CORE_SOFT_V=0.5, CORE_CLIP_V=1e3, FOLLOWER_GAIN_DB=0.0, FOLLOWER_SOFT_V=1e3, FOLLOWER_CLIP_V=1e3,
+            CLIP_ORDER=fit.CLIP_ORDER, POLE_MHZ=1e5, OFFSET_V=0.0, VCM_V=0.9, SETTLE_NS=150.0, LO_SETTLE_NS=10.0)
         parameters.update(changes)
         return bench.model_figures(self.folder, parameters)
 
@@ -256,6 +264,23 @@ class ModelTest(unittest.TestCase):
         # -20 dBm drives x to 0.316 V
         drive = 10 * fit.available_amplitude(-20) / 0.5
         self.assertAlmostEqual(figures["compression_db"], 20 * math.log10(fit.describing(drive)), delta=0.02)
+
+    def test_stages_multiply(self):
+        figures = self.figures(CORE_GAIN_DB=21.5, FOLLOWER_GAIN_DB=-1.5, CORE_SOFT_V=1e3)
+        self.assertAlmostEqual(figures["gain_db"], 20.0, delta=0.02)
+
+    def test_core_clip_reached(self):
+        # -20 dBm drives the core to 0.316 V, three times its clip
+        figures = self.figures(CORE_SOFT_V=1e3, CORE_CLIP_V=0.1)
+        drive = 10 * fit.available_amplitude(-20)
+        expected = 20 * math.log10(fit.describing(drive, 1e3, 0.1))
+        self.assertLess(expected, -6.0)
+        self.assertAlmostEqual(figures["compression_db"], expected, delta=0.05)
+
+    def test_follower_clip_reached(self):
+        figures = self.figures(CORE_SOFT_V=1e3, FOLLOWER_GAIN_DB=-6.0206, FOLLOWER_CLIP_V=0.05)
+        drive = 5 * fit.available_amplitude(-20)
+        self.assertAlmostEqual(figures["compression_db"], 20 * math.log10(fit.describing(drive, 1e3, 0.05)), delta=0.05)
 
     def test_pole_at_the_if(self):
         figures = self.figures(POLE_MHZ=10.0)

@@ -55,21 +55,22 @@ runs on the same netlists. The offset is the mean plus and minus 3 sigma of
 | Wake-up, release to READY and settling | at most 500 | 405.7 | 405.9 | ns | ss_cold | met, extracted blocks |
 | Power-down supply current | at most 5 | | 0.42 | uA | ff_hot | met, extracted blocks |
 | Active supply current | at most 16 | 15.09 | 15.09 | mA | tt | met, extracted blocks |
-| Model against transistors | -1 to 1 | 0.034 | 0.052 | dB | ss_cold | met, model |
+| Model from block runs against the whole core | -1 to 1 | 0.033 | 0.051 | dB | ss_cold | met, model |
 | Sequencer bench failures | 0 | 0 | | | | met, Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | met, Icarus |
 | Sequencer flow violations | 0 | 0 | | | | met, OpenROAD flow |
-| Sequencer worst slack, slow and fast, 5% derate | at least 0 | 0.154 | | ns | hold, fast | met, OpenROAD flow |
-| IIP3 on the model (stretch) | at least -8 | -2.17 | -2.90 | dBm | ss_hot | met, model |
-| DSB noise figure, estimate from .noise (stretch) | at most 14 | 14.45 | 15.89 | dB | ss_hot | missed at tt, ss_hot, ff_hot, extracted blocks |
+| Sequencer worst slack, two slow and one fast Liberty, 5% derate | at least 0 | 0.154 | | ns | hold, fast | met, OpenROAD flow |
+| IIP3 on the model (stretch) | at least -8 | -1.74 | -3.18 | dBm | ss_cold | met, model |
+| DSB noise figure, estimate from .noise, quad at its balanced point (stretch) | at most 14 | 14.45 | 15.89 | dB | ss_hot | missed at tt, ss_hot, ff_hot, extracted blocks |
 
-The noise figure now holds the quad, the loads and the followers at the
-baseband output as well as the front end, so it reads higher than the
-front-end estimate of the first cut (8.1 dB at tt). The quad at its balanced
-point sets 97% of the baseband output noise at tt, and its noise at
-2.45 GHz is counted in the front term too, so the estimate is pessimistic.
-The row is a stretch row and gates nothing.
+The noise_figure row is defined at the quad's balanced point, where its
+noise is largest, and that estimate counts the quad's noise at 2.45 GHz in
+the front term as well as at the baseband output. The own stretch row
+`noise_figure_averaged` holds the same estimate with the quad's noise
+averaged over the LO period instead (`nf_dsb_avg_db`, below), which meets
+14 dB at every corner. Both rows are stretch rows and gate nothing.
 
+The project's own rows, on the same run:
 The project's own rows, on the same run:
 
 | Row | Limit | Worst | Where |
@@ -83,8 +84,11 @@ The project's own rows, on the same run:
 | RF pair Vds less Vdsat (`rf_pair_margin`) | at least 50 mV | 66.5 mV | ss_hot |
 | Gain at -3 dBm of LO less gain at 0 dBm (`lo_drive`) | -0.5 to 0.5 dB | -0.39 dB | ss_hot |
 | LO common mode at the quad gates against the drive (`lo_balance`) | at most 1% | 0.058% | ss_cold |
+| IIP3 on transistors, two tones 10 and 15 MHz from the LO (`iip3_transistors`) | at least -8 dBm | -5.55 dBm | ss_cold |
+| DSB noise figure, quad averaged over the LO period (`noise_figure_averaged`, stretch) | at most 14 dB | 10.54 dB | ss_hot |
 | Conversion gain of the model (`model_gain`) | at least 10 dB | 14.96 dB | ss_hot |
-| Model gain at -20 dBm less small-signal gain (`model_compression`) | -1 to 1 dB | -0.17 dB | ss_hot |
+| Model gain at -20 dBm less small-signal gain (`model_compression`) | -1 to 1 dB | -0.18 dB | ss_cold |
+| Sequencer outputs unknown after reset on the routed netlist (`sequencer_reset_routed`) | 0 | 0 | |
 | Differential LO coupling, worst twin pair (`lo_twin_coupling`) | -0.25 to 0.25 fF | 0.049 fF | RFP and RFN |
 
 `signoff run signoff/core.toml` judges `rfcore` alone and ends with SIGNOFF
@@ -106,27 +110,80 @@ the bias tree and the followers were drawn. Those of the drawn core are recorded
 
 `model/gibmix_model.sv` is a real-number model of `gibmix_core` with its
 ports (EN_BIAS and EN_LO as logic, the RF input as the in-phase envelope of
-the available RF voltage against the LO, BB_P and BB_N as reals). It
-carries the gain, a soft tanh compression followed by a Rapp limit of order
-8, the offset, one baseband pole and the settling after EN_BIAS and EN_LO.
-The model bench (`benches/model.py`, bench `model`) simulates at each corner:
+the available RF voltage against the LO, BB_P and BB_N as reals). It has a
+core stage (the gain from the available RF voltage to OUTP and OUTN, a soft
+tanh compression and a Rapp limit of order 8) followed by a follower stage
+(its gain, compression and limit), one baseband pole for both, the offset,
+and the settling after EN_BIAS and EN_LO. The model bench
+(`benches/model.py`, bench `model`) simulates at each corner, on the same
+extracted netlists as every other bench:
 
-| Run | Netlist | Gives |
+| Run | Circuit | Gives |
 |---|---|---|
-| Core at two IFs (10 and 50 MHz, -40 dBm) | rfcore, LO buffer, bias and follower, all extracted | G_rfcore at OUTP, OUTN, and the DC offset |
-| Core output impedance (AC, quad balanced) | the same | R parallel C of the core output |
-| Follower alone (AC) | follower and bias, extracted, driven through that impedance, 2 pF loads | G_follower and the output common mode |
-| Whole core at -40 to -10 dBm | the same as the first run | the compression curve and the transistor gain |
-| EN_BIAS step, LO at rest; EN_LO step, LO on | the same | the bias settling and the LO path settling |
+| Core output impedance (AC, quad balanced) | `gibmix_core` with the follower cut out | R parallel C of the core output, its common mode |
+| Follower alone (AC) | follower and bias, driven through that impedance, 2 pF loads | G_follower at 1 kHz, 10 and 50 MHz, and its gate admittance |
+| Core at two IFs (10 and 50 MHz, -40 dBm), then at -30 to -10 dBm | the core into the follower's measured gate capacitance on OUTP and OUTN | G_rfcore, the core's compression, the DC offset |
+| Follower alone in transient | follower and bias, at the core's output amplitude of each level, 2 pF loads | the follower's compression |
+| EN_BIAS step, LO at rest; EN_LO step, LO on | the whole core | the bias settling and the LO path settling |
+| Whole core at -40 and -20 dBm | the whole core with its follower | the transistor gain and compression that the model is compared with |
 
-`model/fit.py` fits the pole, the gain and the two compression limits, the
-model then runs in Icarus (`benches/model_tb.sv`), and the bench prints the
-model's gain less the whole core's gain, the model's own gain and
-compression, and its IIP3 from tones 10 and 11 MHz from the LO. The fitting
-code has its tests in `tests/test_fit.py`. The offset's mismatch sigma is a
-parameter of the model (`OFFSET_SIGMA_V`, drawn once with `SEED`). The model
-bench leaves it at zero and takes only the nominal offset, because the
-offset bench's 30 mismatch samples give the figure.
+`model/fit.py` fits the pole from the product of the block gains at the two
+IFs, and each stage's two compression limits from that stage's own runs.
+The model then runs in Icarus (`benches/model_tb.sv`), and the bench prints
+its gain and compression, each less the whole core's (`gain_error_db`,
+`compression_error_db`), and its IIP3 from tones 10 and 11 MHz from the LO.
+The whole-core runs enter no fit.
+
+The model rows check different things:
+
+| Row | What it checks |
+|---|---|
+| `model_agreement` | that the model assembled from block runs, with the follower not simulated inside the core, gives the gain of the whole core on the same netlists: 0.026 to 0.051 dB, and the compression within 0.042 dB. A slip in the model's arithmetic (`model_output_halves.patch`) fails it, a circuit slip moves both sides alike |
+| `model_gain`, `model_compression` | the model's own gain (at least 10 dB) and compression (within 1 dB), which move with a circuit slip in a block (`follower_tail_starved.patch`) |
+| `iip3` (stretch) | the model's two-tone IIP3, printed beside the transistor figure of `iip3_transistors` |
+
+`tests/test_model_assembly.py` runs the bench's assembly and the model on
+block records with known answers, and `tests/test_fit.py` tests the fitting
+code and runs the model with each stage's clip reached. The offset's mismatch
+sigma is a parameter of the model (`OFFSET_SIGMA_V`, drawn once with `SEED`).
+The model bench leaves it at zero and takes only the nominal offset, because
+the offset bench's 30 mismatch samples give the figure.
+
+## IIP3 and noise on transistors
+
+The `twotone` bench (`benches/twotone.sp`) drives the whole core with two
+-25 dBm tones 10 and 15 MHz above the LO and reads the fundamentals and the
+third-order products at 5 and 20 MHz over their 200 ns common period, after
+30 ns of start-up. IIP3 is the worse side, extrapolated at a 3:1 slope.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| IIP3, transistors (`twotone.iip3_dbm`) | -3.26 dBm | -5.55 dBm | -3.47 dBm | -1.71 dBm |
+| IIP3, model (`model.iip3_dbm`) | -1.74 dBm | -3.18 dBm | -2.68 dBm | -0.78 dBm |
+| DSB noise figure, quad at its balanced point (`noise.nf_dsb_db`) | 14.45 dB | 13.79 dB | 15.89 dB | 15.47 dB |
+| DSB noise figure, quad averaged over the LO period (`noise.nf_dsb_avg_db`) | 8.28 dB | 7.66 dB | 10.54 dB | 9.61 dB |
+
+The model reads 0.8 to 2.4 dB more IIP3 than the transistors, most at
+ss_cold, where the core compresses hardest. Its tones are 10 and 11 MHz at
+-30 dBm, and its clip is fitted to the one-tone compression, so it says
+little about the third-order products. Outside CI, at tt, the two-tone run
+3 dB lower moved the products by 8.7 and 8.8 dB and IIP3 by less than
+0.11 dB, and a 5 ps step moved IIP3 by 0.02 dB.
+
+The `noise` bench (`benches/noise.py`) runs the balanced-point deck of the
+locked noise_figure row unchanged, and then holds the quad gates with ideal
+sources, in place of the LO buffer, at 32 instants of the last LO period of
+its transient. At each instant `.noise` gives every device's contribution
+at 10 MHz at the baseband output, the quad's devices picked by their gate
+nets. The quad's white noise is averaged in power over the instants, after
+Terrovitis and Meyer on noise in current-commutating CMOS mixers (IEEE
+Journal of Solid-State Circuits, 1999), and its flicker noise, which
+reaches the baseband only directly, in amplitude. The front term leaves out
+the quad's own noise at 2.45 GHz, which the balanced-point figure counts
+twice. The averaged estimate still leaves out the noise that the quad's
+common-source capacitance converts at twice the LO, front-end noise
+converted from the LO harmonics, LO buffer noise and mismatch. With
+64 instants it moved by 0.001 dB at tt.
 
 ## Sequencer
 
@@ -135,10 +192,26 @@ falls, EN_LO two cycles later and READY ten cycles after EN_BIAS. The
 `logic` bench runs `benches/seq_tb.sv`, a self-checking testbench of the
 sequencer with the model (whose settling delay is the 250 ns limit of
 `settle_from_bias`), and `benches/seq_reset_tb.sv`, a reset test that counts
-unknown outputs. The `flow` bench runs `scripts/flow_seq.sh`: the kit's
-stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`)
-with the slow and fast Liberty and a 5% derate, then a timing run of the
-final layout at each corner alone.
+unknown outputs with the clock starting low and high. The testbench releases
+PD at 23 phases of the clock, cuts wake-ups with PD, stops the clock for
+12 cycles inside a wake-up and after it, and sends PD pulses of 2 ps to half
+a cycle; it made 1,250 checks with no failure.
+
+The `flow` bench runs `scripts/flow_seq.sh`: the kit's stock OpenROAD flow on
+sky130hd (`flow/config.mk`, `flow/constraint.sdc`) with the slow and fast
+Liberty and a 5% derate, then a timing run of the final layout at each of the
+kit's ss 100 C 1.60 V, ss -40 C 1.60 V and ff -40 C 1.95 V Liberty files, in
+which `check_setup -verbose` and the minimum-pulse-width check must report
+nothing, and then the reset test on the routed netlist with the kit's
+functional cell models (`routed_unknown_outputs`, row
+`sequencer_reset_routed`). The flow writes that netlist without its fill and
+tap cells, so they are not simulated.
+
+| Liberty | Setup slack | Hold slack |
+|---|---|---|
+| ss 100 C 1.60 V | 12.723 ns | 0.620 ns |
+| ss -40 C 1.60 V | 12.363 ns | 0.633 ns |
+| ff -40 C 1.95 V | 14.433 ns | 0.154 ns |
 
 ## Planted faults
 
@@ -148,6 +221,7 @@ final layout at each corner alone.
 | `tests/faults/lo_over_rf_banks.patch` | LO pair drawn across the CCP and CCN banks | `offset`, and `lo_twin_coupling` in a second entry |
 | `tests/faults/follower_tail_starved.patch` | follower tails of one 1 um finger, schematic and drawing | `model_compression` |
 | `tests/faults/loqn_long_exit.patch` | LOQN brought out of the LO buffer the long way, on a metal4 strap | `lo_balance` |
+| `tests/faults/model_output_halves.patch` | the whole differential on each model output instead of half | `model_agreement` |
 | `tests/faults/ready_from_release.patch` | READY counted as if from the PD release | `sequencer_bench` |
 
 In the clean-clone CI run all six entries were caught: s11 at -4.0 dB
