@@ -472,9 +472,10 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        One run of each went from 148 s to 116 s and from 50 s to 25.5 s of
        CPU. The README's CPU table was recounted from one run of every
        bench, and it gives the time of the clean-clone CI run.
-     - covered; the clean-clone CI took 7 min 9 s of wall time, and
+     - covered; the clean-clone CI took 7 min 9 s of wall time,
        18 min 17 s once the LO buffer, the bias tree and the followers were
-       drawn
+       drawn, and 20 min 52 s with the model on block runs, the two-tone run
+       and the seventh fault
    * - R35
      - The reset test on the flow's netlist was planned in the sequencer
        bench, which has no routed netlist.

@@ -224,11 +224,15 @@ tap cells, so they are not simulated.
 | `tests/faults/model_output_halves.patch` | the whole differential on each model output instead of half | `model_agreement` |
 | `tests/faults/ready_from_release.patch` | READY counted as if from the PD release | `sequencer_bench` |
 
-In the clean-clone CI run all six entries were caught: s11 at -4.0 dB
+In the clean-clone CI run all seven entries were caught: s11 at -4.01 dB
 (ss_hot), the offset at -88.0 mV (ss_cold), the twin coupling at 31.16 fF,
 the LO balance at 1.41 to 1.67% at the four corners, the model's compression
-at -4.61 dB (ss_cold, and past 1 dB at one more corner) with the follower
-drawn and extracted, and 92 failures of the sequencer bench.
+at -2.34 dB (ss_cold, and past 1 dB at one more corner) with the follower
+drawn and extracted, the model's gain error at 6.05 to 6.07 dB at every
+corner, and 166 failures of the sequencer bench. Under the follower fault
+the transistors compress by 4.58 dB at ss_cold, so the model, which holds
+one pole for the core and the follower, reads only half of it, and
+`compression_error_db` shows the gap.
 
 ## CI time
 
@@ -244,14 +248,15 @@ cores each, as CI runs them.
 | conversion | 35.3 s | 12.9 s | 4 |
 | compression | 61.5 s | 21.2 s | 8 |
 | s11 | 7.0 s | 2.6 s | 1 |
-| noise | 36.0 s | 13.1 s | 4 |
+| twotone | 58.5 s | | 4 |
+| noise | 41.2 s (36.0 s for the balanced point alone) | 13.1 s | 4 |
 | lo_drive | 62.3 s | 22.2 s | 3 |
 | offset | 14.5 s a sample | 3.5 s a sample | 0.67 |
 | wakeup | 250 s | 116 s (run alone) | 12 |
 | standby | 58.3 s | 25.5 s | 3 |
-| model | 192 s (132 s of wall time) | 67 s | 12 |
-| logic | not remeasured | 2.3 s | 1 |
-| flow | not remeasured | 85 s | 10 |
+| model | 251 s (140 s of wall time; 192 s before the split into block runs) | 67 s | 12 |
+| logic | 5.9 s | 2.3 s | 1 |
+| flow | 93 s (78 s of wall time) | 85 s | 10 |
 | twins | 3.1 s | 2.4 s | 1 |
 | `signoff/core.toml`, whole | 141 s (77 s of wall time) | | |
 | `signoff/lo_buffer.toml`, whole | 240 s (126 s of wall time) | | |
@@ -271,12 +276,14 @@ second clock period, since the first starts from the operating point and
 reads 1.5% high. Together they took 148 s and 50 s of CPU before, on the
 same machine.
 
-The whole of `.ci/run` took 18 min 17 s of wall time and 5,228 s of CPU on
-8 cores on a clean clone of the commit that drew the LO buffer, the bias
-tree and the followers, of which the six fault runs took 547 s and
-`signoff/gibmix.toml`'s benches 410 s. A second clean-clone run, on the commit
-that added these documents, took 20 min 47 s and 6,030 s of CPU. Before the
-drawing the same run took 7 min 9 s and 1,963 s of CPU.
+The whole of `.ci/run` took 20 min 52 s of wall time and 7,596 s of CPU on
+8 cores on a clean clone of the commit that assembled the model from block
+runs and added the two-tone run, the averaged noise figure and the model
+fault, of which the seven fault runs took 581 s and `signoff/gibmix.toml`'s
+benches 497 s. On the commit that drew the LO buffer, the bias tree and the
+followers it took 18 min 17 s and 5,228 s of CPU, and before the drawing
+7 min 9 s and 1,963 s. The CPU of the twotone, noise, logic and flow rows
+above was measured with other runs on the machine.
 
 ## Drawn core
 
