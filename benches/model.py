@@ -326,6 +326,8 @@ def printed(text, name, count=1):
         values = [float(field) for field in found[0].split()]
     except ValueError:
         raise FitError(f"'{name} = {found[0]}' is not a number")
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"'{name} = {found[0]}' is not finite")
     if len(values) != count:
         raise FitError(f"'{name}' has {len(values)} values, {count} expected")
     return values if count > 1 else values[0]
@@ -469,7 +471,7 @@ def assemble(folder, vdd):
 
     # core gain at the two IFs, from the available RF voltage to the core output
     first, record = tone_at(folder, "core_tones", "outp", "outn", FIRST_IF)
-    second, _ = tone_at(folder, "core_tones", "outp", "outn", SECOND_IF)
+    second = fit.tone(record["time"], differential(record, "outp", "outn"), SECOND_IF)
     core_first = abs(first) / small
     core_second = abs(second) / small
     offset = fit.mean(record["time"], differential(record, "outp", "outn")) * follower[1e3].real

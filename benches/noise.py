@@ -3,8 +3,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fit import FitError  # noqa: E402
+from model import printed, run_ngspice  # noqa: E402
 
 LO_HZ = 2.45e9
 STOP_S = 130e-9
@@ -273,36 +277,6 @@ def held_core(cells, body):
     return ports, "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, name, deck):
-    path = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path, "-o", log], cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    try:
-        with open(log, errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"ngspice {name} left no log: {error.strerror}")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice {name} failed (exit {result.returncode}): {'; '.join(errors[:3]) or 'see ' + log}")
-    return text
-
-
-def printed(text, name):
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"'{name} = ...' was printed {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"'{name} = {found[0]}' is not a number")
-    if not math.isfinite(value):
-        raise BenchError(f"'{name}' is {value}")
-    return value
-
-
 def read_raw(path):
     """First point of every vector in an ASCII raw file."""
     try:
@@ -471,7 +445,7 @@ def main(argv=None):
         held_quad = sum(averaged(spectra[-1:], groups["quad"]))
         quad_white, quad_flicker = averaged(spectra[:-1], groups["quad"])
         loads = sum(averaged(spectra[:-1], groups["loads"] + groups["follower"]))
-    except BenchError as error:
+    except (BenchError, FitError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     except OSError as error:
