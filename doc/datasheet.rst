@@ -294,8 +294,8 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - E+S
      - wakeup
 
-The model's conversion gain, assembled from runs of the core and of the
-follower apart, is 14.96 dB at ss_hot, 18.66 dB at tt and 20.79 dB at
+In the same run, the ``model`` bench gives the model's conversion gain,
+assembled from runs of the core and of the follower apart, as 14.96 dB at ss_hot, 18.66 dB at tt and 20.79 dB at
 ss_cold. It lies 0.026 to 0.051 dB above the whole core with its follower on
 the same netlists, and its compression at -20 dBm within 0.042 dB. That
 comparison checks the split of the model into blocks and the model's
@@ -304,8 +304,8 @@ arithmetic, not the netlists, which both sides share. The model's IIP3 is
 fitted to the one-tone compression, so the IIP3 row above is the transistor
 figure.
 
-Both noise figures are estimates, because ngspice has no periodic noise
-analysis. The specification defines the noise figure with the quad held at
+Both noise figures (``noise`` bench, same run) are estimates, because
+ngspice has no periodic noise analysis. The specification defines the noise figure with the quad held at
 its balanced point, where its noise is largest, and that estimate also counts
 the quad's own noise at 2.45 GHz in the front term as well as at the
 baseband output. The averaged figure holds the quad gates at 32 instants of
@@ -378,10 +378,11 @@ Not met and not built
 ---------------------
 
 - The double-sideband noise figure estimate at the quad's balanced point,
-  which the specification defines, is 14.45 dB at tt, 15.89 dB at ss_hot and
+  which the specification defines, is (``noise`` bench, same run) 14.45 dB at tt, 15.89 dB at ss_hot and
   15.47 dB at ff_hot, over the 14 dB of its stretch row (13.79 dB at
-  ss_cold). The row gates nothing. Averaged over the LO period the estimate
-  is 7.66 to 10.54 dB.
+  ss_cold). The row gates nothing. A quad four times as wide reads 13.71 dB
+  at ss_hot on the schematic, but is not drawn. Averaged over the LO period
+  the estimate is 7.66 to 10.54 dB.
 - The macro is not drawn as one cell: the wires between the four drawn
   blocks are estimates from the floorplan.
 - The offset has no trim.

@@ -477,3 +477,66 @@ balanced-point quad noise is about five times the average, so one instant
 more or less near a crossing moved the mean. At 32 instants the figure moves
 by 0.001 dB when the instants are doubled to 64, at about 5 s of CPU for the
 32 runs.
+
+Balanced-point noise figure over its stretch limit
+--------------------------------------------------
+
+The noise_figure stretch row (at most 14 dB, the quad held at its balanced
+point) reads 14.45 dB at tt, 15.89 dB at ss_hot and 15.47 dB at ff_hot on
+the four extracted blocks (``noise`` bench, clean-clone CI run). At the
+balanced point the quad sets most of the baseband output noise, and most of
+that is its flicker noise at 10 MHz, which falls with the quad's gate area.
+Four attempts changed only the quad (M3 to M6 of ``xschem/gilbert.sch``) in
+copies of the project, each run with ``signoff sim signoff/gibmix.toml noise
+conversion lo_drive --schematic --corner tt,ss_hot``, all four blocks on
+their schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quad device
+     - NF tt
+     - NF ss_hot
+     - Gain ss_hot
+     - RF pair margin ss_hot
+     - lo_drive ss_hot
+   * - W 40 L 0.15 (as built)
+     - 13.87 dB
+     - 15.29 dB
+     - 15.55 dB
+     - 67.5 mV
+     - -0.33 dB
+   * - W 40 L 0.30
+     - 12.66 dB
+     - 15.01 dB
+     - 13.70 dB
+     - 17.5 mV
+     - -0.59 dB
+   * - W 80 L 0.15
+     - 12.62 dB
+     - 14.40 dB
+     - 16.14 dB
+     - 109.4 mV
+     - -0.25 dB
+   * - W 80 L 0.30
+     - 12.40 dB
+     - 14.38 dB
+     - 15.01 dB
+     - 61.7 mV
+     - -0.36 dB
+   * - W 160 L 0.15
+     - 11.62 dB
+     - 13.71 dB
+     - 15.96 dB
+     - 144.9 mV
+     - -0.25 dB
+
+A longer quad loses gain and RF pair margin (the rf_pair_margin and lo_drive
+rows would fail), while a wider one helps every figure. Only the quad four
+times as wide meets 14 dB, and only on the schematic: the drawn blocks add
+0.6 dB at both corners today, so the drawn figure would be about 14.3 dB at
+ss_hot. The quad is drawn, so a wider quad means redrawing the Gilbert cell
+and the LO entry and checking the LO buffer against four times the gate
+load, which this work did not take on. The row stays missed and stands in
+``signoff/pending``. The averaged estimate (``noise_figure_averaged``) meets
+14 dB at every corner, 10.54 dB at worst.
