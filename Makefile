@@ -1,3 +1,10 @@
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A (the kit's libs.ref and libs.tech), as .ci/run does with /opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech),)
+$(error PDK_ROOT is $(PDK_ROOT), but $(PDK_ROOT)/sky130A/libs.tech is not there: point it at the folder that holds sky130A)
+endif
+
 CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_DIR   := build/seq
@@ -5,12 +12,12 @@ NET_DIR   := build/xschem
 LAY_DIR   := build/layout
 EXT_DIR   := build/extracted
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES    := balun gilbert loads lo_buffer bias follower
+LEAVES    := balun gilbert loads lo_buffer bias follower lo_div2 lo_drive
 CORE_LEAVES := balun gilbert loads
 BLOCKS    := rfcore lo_buffer bias follower
 CONFIGS   := core lo_buffer bias follower
 
-.PHONY: all seq schematics layout extracted plot test check conversion offset-split crossings clean
+.PHONY: all seq schematics layout extracted plot test check conversion iq-conversion iq-mismatch-cold offset-split crossings clean
 
 all: seq schematics layout extracted
 
@@ -71,6 +78,15 @@ test:
 conversion: all
 	signoff sim signoff/gibmix.toml conversion --corner tt
 
+# the I/Q mode's conversion, gains, offsets and image rejection at tt
+iq-conversion: all
+	signoff sim signoff/gibmix_iq.toml iq_conversion --corner tt
+
+# outside CI: the I/Q conversion's 30 mismatch samples at ss_cold, whose
+# rejection and offsets the README records
+iq-mismatch-cold: all
+	signoff sim signoff/gibmix_iq.toml iq_conversion --corner ss_cold --samples 30 --out build/signoff/iq_mismatch_cold
+
 # pictures of the drawn core and the datasheet plots, generated and committed,
 # the plots from their own simulations outside CI
 PLOT_VENV   := build/plot-venv
@@ -90,21 +106,29 @@ offset-split: all
 crossings: all
 	scripts/crossings.sh
 
-# everything CI runs: the four drawn blocks side by side on two cores each,
-# then the whole macro
+# everything CI runs: the I/Q mode beside the four drawn blocks (two cores
+# each), then the whole macro beside what is left of the I/Q mode
 check: all test
 	mkdir -p build/logs
+	rm -f build/logs/*.status
+	(signoff run signoff/gibmix_iq.toml > build/logs/gibmix_iq.log 2>&1; \
+	 echo $$? > build/logs/gibmix_iq.status) & \
 	for config in $(CONFIGS); do \
 	  (signoff run -j 2 signoff/$$config.toml > build/logs/$$config.log 2>&1; \
 	   echo $$? > build/logs/$$config.status) & \
-	done; wait
-	failed=0; \
+	done; \
 	for config in $(CONFIGS); do \
+	  while [ ! -f build/logs/$$config.status ]; do sleep 5; done; \
+	done; \
+	signoff run signoff/gibmix.toml > build/logs/gibmix.log 2>&1; \
+	echo $$? > build/logs/gibmix.status; \
+	wait
+	failed=0; \
+	for config in $(CONFIGS) gibmix gibmix_iq; do \
 	  cat build/logs/$$config.log; echo; \
 	  test "$$(cat build/logs/$$config.status)" = 0 || failed=1; \
 	done; \
-	signoff run signoff/gibmix.toml || failed=1; \
-	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo "signoff/pending:"; cat signoff/pending; \
 	test $$failed -eq 0
 
 clean:

@@ -564,3 +564,81 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        decoupling MIM unit (0.0439).
      - run once, recorded
 
+
+Findings on the plan for the I/Q mode
+-------------------------------------
+
+The plan of the I/Q mode was read against the landed blocks before it was
+built. Each finding below names the row or run of
+``signoff/gibmix_iq.toml`` that covers it, with figures from the
+configuration's run on the extracted balun, gilbert, loads, follower and
+bias and the schematics of ``lo_div2`` and ``lo_drive``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 24 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+     - Status
+   * - R39
+     - The I/Q current budget took the bias tree at 0.5 mA instead of its
+       1.25 mA, so the mode came to 25.25 mA against a 26 mA limit.
+     - risks iq_active
+     - Budget from the measured current of ``gibmix``, the divider capped
+       at 4 mA (3.84 mA at tt) and the own limit 28 mA. ``iq_wakeup``
+       prints each block's current from its load drop beside the supply
+       current, and the README lists them beside the budget. The pre-stage
+       that ``lo_drive`` needed (R41) took the mode to 28.70 mA, so the
+       drive's output tail was cut to 3.5 mA (``doc/failures.rst``, I/Q
+       supply current over its limit). Row ``iq_active``: IQ_ACTIVE mA at tt.
+     - covered
+   * - R40
+     - A trrandom start-up source would set a breakpoint every 5 ps and
+       multiply the steps of every I/Q run by about four.
+     - risks the CI limit
+     - One seeded current pulse of 100 ps into DIVIP, sigma 0.84 uA from
+       the 0.43 mV rms that .noise gives there on about 195 fF. The
+       conversion benches fire it at time zero. The wakeup bench fires it
+       from the I latch's own tail once its load drop passes 0.12 V,
+       since a pulse at EN_BIAS decays long before the tails conduct
+       (``doc/failures.rst``, Start-up pulse at the EN_BIAS rise). The
+       README's CPU table gives one ``iq_conversion`` run at tt with and
+       without it (59.1 s and 58.2 s, at the 5 ps step of the first cut).
+     - covered
+   * - R41
+     - The latch outputs swing by their own current and load whatever the
+       LO2 level, so a gain-at-lower-LO2 row could not show a weak quad
+       drive.
+     - test weaker than it reads
+     - ``benches/iq_drive.sp`` measures the latch's swing, load and edge at
+       the corner, feeds both ``lo_drive`` stages from sources matched to
+       them, and compares each channel's gain at that swing and 3 dB
+       lower. The first ``lo_drive`` read -1.70 dB at ss_hot and gained a
+       limiting pre-stage (``doc/failures.rst``, Quad drive short of
+       limiting on the latch swing). Row ``iq_drive_margin``: IQ_DRIVE dB at
+       ss_hot.
+     - covered
+   * - R42
+     - The I/Q wake row alone would pass a last settling after READY or
+       beyond the 350 ns budget.
+     - test weaker than it reads
+     - ``iq_settle_target``, ``iq_settled_before_ready`` and
+       ``iq_settle_from_bias`` on the same ``iq_wakeup`` run at every
+       corner, over the divider's pre-stage and latches and both drivers
+       as well as the tails of ``gibmix``, PD released 1 ns after a rising
+       CLK edge. Worst at ss_cold: IQ_SETTLE ns, margin IQ_MARGIN ns, IQ_BIAS ns
+       from EN_BIAS.
+     - covered
+   * - R43
+     - The balun loss from the second RF pair was counted without the
+       pair's gate-drain overlap, 1.3 dB instead of about 2.1 dB.
+     - minor
+     - Budget corrected. At ss_hot on the schematics, the balun's
+       differential output at the RF tone reads 6.40 mV in the I/Q mode
+       against 7.45 mV in ``gibmix`` (1.31 dB less, under the corrected budget), and each channel
+       converts at 13.82 dB (15.55 dB in ``gibmix``), against the 12 dB that the budget asks
+       before the second core's wiring.
+     - run once, recorded

@@ -540,3 +540,115 @@ and the LO entry and checking the LO buffer against four times the gate
 load, which this work did not take on. The row stays missed and stands in
 ``signoff/pending``. The averaged estimate (``noise_figure_averaged``) meets
 14 dB at every corner, 10.54 dB at worst.
+
+Divider latches that would not regenerate
+-----------------------------------------
+
+The first cut of ``lo_div2`` had tracking and latching pairs of 10 um on
+270 ohm loads. A 50 uA start-up pulse decayed at tt, since the latch loop
+gain at the balanced point (gm R) was only 1.15. With the pre-stage loads
+straight to VDD and DC-coupled to the clock pairs, the latch tail went into
+triode at ss_cold (Vds 0.105 V, 1.09 mA), and at ss_hot and ff_hot the
+divider did not start, with gm R at 0.83 on the low resistors of 105 C. The
+clock pairs are now AC-coupled from the pre-stage with their common mode
+from the tap of a split pre-stage load (``pre_c``, about 0.4 V below VDD, so
+the clock follows VDD as the latch stack does), and the pairs are 30 um
+(tracking) and 40 um (latching) on 360 ohm. Narrower latching pairs (20 um)
+did not start at ss_hot. Latching pairs of 60 um, tracking pairs of 14 um or
+latch loads of 394 ohm made the ring too slow to lock at 5.0 GHz and -6 dBm
+at ss_hot. Runs on the schematic of ``lo_div2`` with the reused leaves
+extracted, ``signoff sim signoff/gibmix_iq.toml iq_divider``.
+
+Divider quadrature set by the pre-stage offset
+----------------------------------------------
+
+With the pre-stage DC-coupled to the clock pairs, its offset moved the I/Q
+spacing by 0.107 degree a mV. AC coupling from ``pre_c`` brought it to 0.04
+to 0.085 degree a mV. Clock pairs of 40 um instead of 20 um did not lower the
+quadrature sigma (0.43 degree against 0.47 estimated in a mismatch run of 12
+samples at tt), because the 1 mA pre-stage is slew-limited on the larger
+gate load and its swing fell to 0.135 V at -6 dBm at ss_hot. An 80 um
+pre-stage pair lowered the clock swing through its drain capacitance. The
+plan's 1 mV of offset sigma would need pairs of about 250 um at the nfet
+mismatch measured here (about 4.4 mV um), so the pairs stay at 20 um (clock,
+3.6 mV sigma) and 40 um (pre-stage, 2.5 mV), and 12 samples at tt gave a
+quadrature sigma of 0.71 degree.
+
+Divider bench figures lost between runs
+---------------------------------------
+
+The first ``iq_divider`` deck kept a figure of the 4.6 GHz run as a vector,
+which the next ``tran`` removed ("err_low invalid"). The figures are now kept
+in ``set`` variables. A 12 ns run was too short for the 21st crossing when
+the first crossing after 3 ns came late, so the runs are 12.3 ns and 11.7 ns.
+
+Dummy pair of lo_drive that could not take the tail
+---------------------------------------------------
+
+``lo_drive`` first kept the dummy pair of ``lo_buffer``'s output stage
+unchanged. With EN_LO low the quad gates still got 0.93 V peak to peak
+against 1.05 V with EN_LO high (tt, ``lo_drive`` alone, inputs 1.6 V plus
+and minus 0.2 V behind 270 ohm), because the DC-coupled inputs from the
+latch sit as high as the dummy gates at VDD, so a 4 um dummy cannot take the
+tail. A switch (MS, W 120, under 80 mV at 4 mA) now sits between the input
+pair's sources and the tail, and the quads get 0.02 V peak to peak with
+EN_LO low. Driven through the same 30 kohm and 0.4 pF hand-over as the
+dummy, both paths were half off at the crossing, the tail node dipped to
+0.06 V and VB_LO moved by -14 and +12 mV. Driven straight from EN_LO, its
+0.1 ns edge kicked VB_LO by 20 mV. The gate is now fed through about 9 kohm
+(2 ns), with the tail node above 0.44 V and VB_LO moving by -3.6 and +6 mV.
+A dummy of W 12 let the tail current move 3.9% between EN_LO low and high at
+ss_hot. At W 16 it moves under 0.6% at every corner.
+
+Start-up pulse at the EN_BIAS rise
+----------------------------------
+
+The plan fired the divider's start-up pulse at the EN_BIAS rise in the
+wakeup bench. It decayed to about 1e-13 V within 5 ns, while VB_LO lets the
+tails conduct only 20 to 30 ns after EN_BIAS, so the divider started at the
+same time as with no pulse, from rounding error. The pulse is now fired by
+the I latch's own tail, once its load drop passes 0.12 V (about a quarter of
+its final value), and the divider reaches 0.1 V 1.4 ns later at tt. Without
+any pulse the divider also starts, from an imbalance of about 5e-9 V in the
+initial solution, 1 ns later than with it.
+
+Quad drive short of limiting on the latch swing
+-----------------------------------------------
+
+With ``lo_drive`` as ``lo_buffer``'s output stage alone (input pair W 60),
+the divider's latch swung only 0.380 V peak differential at tt, 0.361 V at
+ss_cold and 0.293 V at ss_hot behind its 360, 398 and 318 ohm, and the
+``iq_drive_margin`` bench, fed at that swing, read -0.60 dB at tt, -0.37 dB
+at ss_cold and -1.70 dB at ss_hot: the latch could not switch the W 60 pair
+fully. Three attempts on the output stage alone, with the provisional
+stand-in of 0.4 V behind 270 ohm at ss_hot, did not close it. An input pair
+of W 120 gave -0.70 dB, since its Miller capacitance on the source cancels
+the lower overdrive. 150 ohm loads at 5.3 mA lowered the quad drive by
+2.41 dB for 3 dB less input (2.05 dB before), and 300 ohm loads at 2.7 mA
+by 1.46 dB, with the quad drive down to 0.44 V. A limiting pre-stage now
+sits inside ``lo_drive``: MP1 and MP2 of W 20 on 485 ohm, 1.4 mA from
+VB_LO, DC-coupled into MI1 and MI2. The latch then sees a third of the gate
+width and swings 0.456 V at tt and 0.354 V at ss_hot, and the row reads
+-0.33 dB at ss_hot. With the pre-stage and MI1 and MI2 narrowed to W 40 it
+read -0.41 dB, since the narrower pair needs more drive to switch its tail
+than it saves in gate load. The pre-stage puts the input pair's gates 0.34 V
+below VDD instead of 0.22 to 0.26 V, which moved the EN_LO hand-over: the
+tail current moved by -1.18% at ss_hot and -1.81% at ss_cold with the dummy
+pair at W 16, +5.9% at W 10 and +0.07% and -1.11% at W 14. At W 13 it moves
+by +0.92% and -0.68%. The bench's first stand-in trim set the source edge
+from one quadrature difference and came out 10% faster than the latch at
+ss_cold (99 against 110 ps), so it now scales amplitude and ramp in three
+passes until both match within 0.1 ps and 0.02%.
+
+I/Q supply current over its limit
+---------------------------------
+
+With the pre-stage in each ``lo_drive`` (1.48 mA) beside its 4.17 mA output
+tail, the I/Q mode drew 28.70 mA at tt (``iq_active`` at most 28 mA, from
+``signoff run signoff/gibmix_iq.toml``). The output tail MT is now W 250
+instead of W 300 (3.5 mA) and its loads RLP and RLN are L 0.68 instead of
+0.51 (227 instead of 206 ohm), so the drive swing at the quad drops by about
+8% while the pre-stage keeps the stage limiting. The conversion run then
+reads 27.24 mA at tt with a gain of 16.75 dB (16.88 dB before), and the
+drive margin -0.08 dB at tt and -0.31 dB at ss_hot. The EN_LO hand-over
+moves the tail by -0.43%, +0.01% and -0.91% at tt, ss_hot and ss_cold.
