@@ -593,7 +593,7 @@ bias and the schematics of ``lo_div2`` and ``lo_drive``.
        current, and the README lists them beside the budget. The pre-stage
        that ``lo_drive`` needed (R41) took the mode to 28.70 mA, so the
        drive's output tail was cut to 3.5 mA (``doc/failures.rst``, I/Q
-       supply current over its limit). Row ``iq_active``: IQ_ACTIVE mA at tt.
+       supply current over its limit). Row ``iq_active``: 27.25 mA at tt.
      - covered
    * - R40
      - A trrandom start-up source would set a breakpoint every 5 ps and
@@ -618,7 +618,7 @@ bias and the schematics of ``lo_div2`` and ``lo_drive``.
        them, and compares each channel's gain at that swing and 3 dB
        lower. The first ``lo_drive`` read -1.70 dB at ss_hot and gained a
        limiting pre-stage (``doc/failures.rst``, Quad drive short of
-       limiting on the latch swing). Row ``iq_drive_margin``: IQ_DRIVE dB at
+       limiting on the latch swing). Row ``iq_drive_margin``: -0.31 dB at
        ss_hot.
      - covered
    * - R42
@@ -629,7 +629,7 @@ bias and the schematics of ``lo_div2`` and ``lo_drive``.
        ``iq_settle_from_bias`` on the same ``iq_wakeup`` run at every
        corner, over the divider's pre-stage and latches and both drivers
        as well as the tails of ``gibmix``, PD released 1 ns after a rising
-       CLK edge. Worst at ss_cold: IQ_SETTLE ns, margin IQ_MARGIN ns, IQ_BIAS ns
+       CLK edge. Worst at ss_cold: 230.6 ns, margin 175.3 ns, 136.9 ns
        from EN_BIAS.
      - covered
    * - R43

@@ -27,6 +27,11 @@ the LO buffer, the bias tree and the followers. Every bench simulates their
 extractions, and each wire between two blocks carries one capacitor estimated
 from the floorplan. The sequencer is simulated from the kit's cell netlists.
 
+An I/Q mode, `gibmix_iq`, drives two Gilbert cores from the same balun with
+I and Q LOs from a divide-by-two of a 4.9 GHz input. It is built on
+transistors and meets its own rows at every corner, with its new LO blocks
+not drawn yet (I/Q mode, below).
+
 ## Results
 
 The datasheet, with the electrical characteristics over the four corners and
@@ -107,7 +112,8 @@ rows gate nothing: the balanced-point noise figure, missed at three corners
 after four recorded attempts on the quad (`doc/failures.rst`, Balanced-point
 noise figure over its stretch limit). The crossing corners were not rerun after the LO buffer,
 the bias tree and the followers were drawn. Those of the drawn core are recorded in
-`doc/crossings.rst`, where every figure is met.
+`doc/crossings.rst`, where every figure is met. The crossing corners were
+not run on the I/Q mode.
 
 ## Model
 
@@ -234,6 +240,7 @@ Slack of the routed layout from the `flow` bench in the clean-clone CI run:
 | `tests/faults/loqn_long_exit.patch` | LOQN brought out of the LO buffer the long way, on a metal4 strap | `lo_balance` |
 | `tests/faults/model_output_halves.patch` | the whole differential on each model output instead of half | `model_agreement` |
 | `tests/faults/ready_from_release.patch` | READY counted as if from the PD release | `sequencer_bench` |
+| `tests/faults/q_latch_crossed.patch` | the Q latch's outputs crossed into its `lo_drive` | `iq_quadrature`, in `signoff/gibmix_iq.toml` |
 
 In the clean-clone CI run all seven entries were caught: s11 at -4.01 dB
 (ss_hot), the offset at -88.0 mV (ss_cold), the twin coupling at 31.16 fF,
@@ -539,6 +546,162 @@ plate. LVS matches, and the extraction gives LOQN 79.8 fF against 57.1 fF on
 LOQP. In the clean-clone CI run the LO balance read 1.41 to 1.67% under it,
 1.67% at ss_cold, and `lo_balance` failed at every corner.
 
+## I/Q mode
+
+`gibmix_iq` is the I/Q version of the macro, a second top level beside
+`gibmix` that a zero-IF receiver needs to tell the wanted signal from its
+image. One balun drives two Gilbert cores on their own loads. Their quads
+are switched by I and Q LOs from a static divide-by-two of a 4.6 to 5.0 GHz
+input, and four followers drive BBI and BBQ. `balun`, `gilbert`, `loads`,
+`follower`, `bias` and the sequencer are reused unchanged, and `gibmix`
+with its locked rows stays as it is.
+
+```
+            coil (lumped, 20 nH, Q 5.7)
+              |
+RF_IN ---+----+--> balun ==RFP/RFN==+==> gilbert (I) ==OUTIP/OUTIN==> follower ==> BBI_P, BBI_N
+                                    |    loads (I)
+                                    +==> gilbert (Q) ==OUTQP/OUTQN==> follower ==> BBQ_P, BBQ_N
+                                         loads (Q)
+LO2_P, LO2_N --> lo_div2 ==DIVI, DIVQ==> lo_drive (I), lo_drive (Q) ==LOIP/LOIN, LOQP/LOQN==> quad gates
+IREF ---> bias ---> VB_* lines;   CLK, PD ---> gibmix_seq ---> EN_BIAS, EN_LO;  READY
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS, VDD_BB, RF_IN, IREF, CLK, PD, READY | as `gibmix` | |
+| LO2_P, LO2_N | input | Twice the LO frequency, 4.6 to 5.0 GHz, 0 dBm available into 100 ohm differential |
+| BBI_P, BBI_N, BBQ_P, BBQ_N | output | I and Q baseband, each loaded by 2 pF |
+
+`lo_div2` (xschem) terminates LO2 in 100 ohm, couples it into a limiting
+pre-stage, and clocks two CML latches in a loop with one inversion. The
+master latch gives I and the slave gives Q, so Q lags I by 90 degrees of the
+LO, which puts the wanted sideband (RF above the LO) at a baseband Q that
+leads I. The sense is fixed by wiring, and the divider's start state only
+inverts I and Q together. The clock pairs are AC-coupled from the
+pre-stage, with their common mode from a tap of its load, so that pre-stage
+offset does not reach the I/Q spacing. `lo_drive` (xschem, two instances) is
+the CML output stage of `lo_buffer` with the tail steered into a dummy pair
+while EN_LO is low and the AC coupling to the quad gates, preceded by a
+1.5 mA limiting pre-stage and followed by a switch that opens the input
+pair's sources while EN_LO is low. The plan had no pre-stage there: the
+latch swings only 0.35 to 0.46 V, which does not switch the output pair
+fully, and the quad-drive margin read -1.70 dB at ss_hot without it
+(`doc/failures.rst`). `iqcore`, `gibmix_iq_core` and `gibmix_iq` are
+hand-written SPICE in `spice/`, with an estimated capacitor on each wire
+between blocks (its length, layer and capacitance per micron in a comment).
+
+Every tail of the divider and the drivers is mirrored from VB_LO, which PD
+pulls to VSS, so the mode needs no enable of its own beyond EN_LO. The
+operating point leaves the latches at their balanced, metastable state and
+transient devices make no noise, so each bench starts the divider with one
+seeded current pulse of 100 ps into DIVIP, whose sigma (0.84 uA) is the
+charge of the 0.43 mV rms that .noise gives there, on about 195 fF. The
+conversion benches fire it at time zero. The wakeup bench fires it once the
+I latch's tail has started to conduct, since a pulse at the EN_BIAS rise
+dies away before the tails have current.
+
+### Results
+
+Figures from `signoff run signoff/gibmix_iq.toml` in `.ci/run` on a clean
+clone, at the four corners of `gibmix`. `balun`, `gilbert`, `loads`,
+`follower` and `bias` are simulated from their own extractions, `lo_div2`
+and `lo_drive` from their schematics (not drawn yet), so signoff's table
+marks every row as on the schematic. The mismatch rows take 30 fixed-seed
+samples at tt. Those at ss_cold were run by `make iq-mismatch-cold`, outside
+CI, to keep CI within 30 minutes.
+
+| Row | Figure | Limit | At tt | Worst | Where |
+|---|---|---|---|---|---|
+| `iq_gain_i` | Conversion gain of I, RF 10 MHz above the LO, -40 dBm | at least 10 dB | 16.75 dB | 13.26 dB | ss_hot |
+| `iq_gain_q` | Conversion gain of Q, same run | at least 10 dB | 16.75 dB | 13.26 dB | ss_hot |
+| `iq_irr` | Image rejection, same run | at least 40 dB | 84.8 dB | 78.8 dB | ss_cold |
+| `iq_irr_mismatch` | Image rejection, each of 30 mismatch samples | at least 30 dB | 36.82 dB | 35.15 dB | ss_cold sample 12, `make iq-mismatch-cold` |
+| `iq_offset_i` | I offset, LO on, RF off, mean and 3 sigma of 30 samples | -40 to 40 mV | -10.68 to 9.45 mV | -10.62 to 9.56 mV | ss_cold, `make iq-mismatch-cold` |
+| `iq_offset_q` | Q offset, same samples | -40 to 40 mV | -10.11 to 13.02 mV | -10.03 to 13.19 mV | ss_cold, `make iq-mismatch-cold` |
+| `iq_s11` | Worst S11, 2.3 to 2.5 GHz | at most -8 dB | -21.84 dB | -16.56 dB | ff_hot |
+| `iq_compression` | Gain at -20 dBm less small-signal gain, worse channel | -1 to 1 dB | -0.088 dB | -0.130 dB | ss_cold |
+| `iq_drive_margin` | Gain with the lo_drive inputs 3 dB below the latch swing less the gain at it, worse channel | -0.5 to 0.5 dB | -0.080 dB | -0.312 dB | ss_hot |
+| `iq_divider_range` | Output period over 20 cycles against twice the LO2 period, 4.6 and 5.0 GHz at -6 dBm | -0.1 to 0.1% | 0.0035% | -0.0060% | ss_cold |
+| `iq_quadrature` | Q lag behind I at the quad gates less 90 degrees, 4.9 GHz at 0 dBm | -1 to 1 degree | -0.197 | -0.284 | ss_cold |
+| `iq_wake` | PD release to READY and every settling, Q leading I after READY | at most 500 ns | 405.7 ns | 405.9 ns | ss_cold |
+| `iq_settle_target` | PD release to the last settling, divider and driver tails included | at most 350 ns | 204.1 ns | 230.6 ns | ss_cold |
+| `iq_settled_before_ready` | READY less the last settling | at least 0 | 201.6 ns | 175.3 ns | ss_cold |
+| `iq_settle_from_bias` | EN_BIAS to the last settling | at most 250 ns | 110.8 ns | 136.9 ns | ss_cold |
+| `iq_standby` | Supply current, PD high, CLK and LO2 running | at most 5 uA | | 0.42 uA | ff_hot |
+| `iq_active` | Supply current when ready | at most 28 mA | 27.25 mA | | tt |
+
+The worst mismatch sample at tt is sample 12 at 36.82 dB (30 samples from
+36.82 to 73.21 dB). Each channel's gain is 1.9 dB under that of `gibmix` at
+tt (18.63 dB) and 1.7 dB under it at ss_hot (14.93 dB). At ss_hot on the
+schematics the balun's output at the RF tone is 1.31 dB lower than in
+`gibmix`, the load of the second RF pair.
+
+The planted fault `tests/faults/q_latch_crossed.patch` crosses the Q
+latch's outputs into its `lo_drive`. Every device stays in place and Q then
+leads I at the quad gates, which `iq_quadrature` reads as 179.7 to 179.9
+degrees at the four corners.
+
+### Supply current
+
+Each block's current at tt from the `iq_wakeup` run over the IF period after
+READY, from its load drop over a replica of its load resistor at the corner
+(the followers from VDD_BB), beside the plan's budget:
+
+| Block | Measured | Plan |
+|---|---|---|
+| balun, CG and CS | 1.49 and 1.49 mA | as `gibmix` |
+| gilbert, I and Q cores | 2.97 and 2.97 mA | the second core 2 mA more than `gibmix` |
+| lo_div2, pre-stage | 0.96 mA | 1 mA |
+| lo_div2, I and Q latches | 1.44 and 1.44 mA | 1.5 mA each, the divider at most 4 mA |
+| lo_drive, I and Q pre-stages | 1.48 and 1.48 mA | none |
+| lo_drive, I and Q output stages | 3.49 and 3.49 mA | 4 mA each |
+| follower, four (VDD_BB) | 3.13 mA | the second pair 1.5 mA more than `gibmix` |
+| the rest: bias tree, sequencer and what the load drops miss | 1.40 mA | bias tree 1.25 mA |
+| supply, VDD and VDD_BB | 27.25 mA | 24.25 mA, limit 28 mA |
+
+The second Gilbert core draws 2.97 mA where the plan took 2 mA, and the
+drivers' pre-stages add 2.96 mA that the plan did not have, while the output
+stages draw 1 mA less than planned. That leaves 0.75 mA under the limit at
+tt.
+
+The plan took each `lo_drive` at 4 mA. With its pre-stage the mode drew
+28.70 mA, so the output tail was cut to 3.5 mA on larger loads
+(`doc/failures.rst`, I/Q supply current over its limit).
+
+### CPU
+
+CPU of one run of each I/Q testbench at tt (standby at ff_hot), from
+`signoff sim` under `/usr/bin/time` with one core each and at most one other
+run on the machine:
+
+| Testbench | CPU | Runs in CI |
+|---|---|---|
+| iq_conversion | 38.8 s | 4 corners and 30 samples at tt |
+| iq_conversion deck alone, one thread, with the start-up pulse | 30.5 s | |
+| iq_conversion deck alone, one thread, without it | 30.1 s | |
+| iq_compression | 67.7 s | 4 |
+| iq_drive | 105.8 s | 4 |
+| iq_divider | 20.0 s | 4, and 4 more under the planted fault |
+| iq_s11 | 5.4 s | 4 |
+| iq_wakeup | 343.3 s | 4 |
+| iq_standby | 42.5 s | ff_hot |
+| `signoff/gibmix_iq.toml`, whole | 3,602 s (11 min 0 s of wall time on 8 cores, alone) | |
+| `make iq-mismatch-cold` | 1,278 s (3 min 30 s of wall time) | outside CI |
+
+The pulse costs nothing that the timing can tell from the spread between
+runs. Without it the divider still starts, from an imbalance of a few nV in
+the initial solution, and every figure of the run moves by under 0.01 dB or
+0.2 dB of rejection. The pulse is kept so that the start does not depend on
+rounding.
+
+A 10 ps maximum step serves every I/Q transient except the divider's own
+runs (5 ps). Against 5 ps it moved each gain by 0.008 dB and the image
+rejection, offsets and settling times by nothing that the rows see, at 0.57
+of the CPU.
+
+`make iq-conversion` runs the I/Q conversion at tt.
+
 ## Use
 
 The conversion gain at the typical corner, the main job:
@@ -551,11 +714,20 @@ The tests, which CI runs through `.ci/run`:
 
 `make check` builds the sequencer netlist, the leaf cell netlists and the
 four drawn blocks from source and extracts them, runs the measurement tests,
-runs `signoff run` on `signoff/core.toml`, `signoff/lo_buffer.toml`,
-`signoff/bias.toml` and `signoff/follower.toml` side by side, then on
-`signoff/gibmix.toml`, and prints `signoff/pending`.
+runs `signoff run` on `signoff/gibmix_iq.toml` beside `signoff/core.toml`,
+`signoff/lo_buffer.toml`, `signoff/bias.toml` and `signoff/follower.toml`,
+then on `signoff/gibmix.toml` once the four block configurations are done,
+prints each log and `signoff/pending`, and fails if any run failed. With
+`PDK_ROOT` unset, or pointing where there is no `sky130A/libs.tech`, every
+target stops at once and says so.
 
-Outside CI, `make crossings` runs the shortest benches at the crossing
+The I/Q conversion at the typical corner, with its gains, offsets and image
+rejection:
+
+    make iq-conversion
+
+Outside CI, `make iq-mismatch-cold` runs the I/Q conversion's 30 mismatch
+samples at ss_cold into `build/signoff/iq_mismatch_cold`, `make crossings` runs the shortest benches at the crossing
 corners, `make offset-split` reruns the offset samples with one block
 mismatched at a time, and `make plot` redraws the pictures of the core and
 the floorplan and the datasheet's curves (it installs matplotlib into a virtual environment
@@ -573,14 +745,14 @@ While rows stand in `signoff/pending` the run ends with SIGNOFF OPEN.
 
 | Path | Contents |
 |---|---|
-| xschem/ | The six leaf cells (balun, gilbert, loads, lo_buffer, bias, follower) |
-| spice/ | rfcore, gibmix_core and gibmix, hand-written |
+| xschem/ | The eight leaf cells (balun, gilbert, loads, lo_buffer, bias, follower, and lo_div2 and lo_drive of the I/Q mode) |
+| spice/ | rfcore, gibmix_core and gibmix, and iqcore, gibmix_iq_core and gibmix_iq, hand-written |
 | layout/ | Magic Tcl scripts of balun, gilbert, loads, rfcore, lo_buffer, bias and follower |
 | rtl/ | The sequencer, gibmix_seq |
 | model/ | The real-number model and the fitting code |
 | flow/ | The OpenROAD flow configuration and constraints of the sequencer |
 | scripts/ | Synthesis of the sequencer, the writer of its SPICE netlist, the flow script, the crossing and offset-split runs and the plots |
-| benches/ | The ngspice testbenches, the wake-up measurement, the twin-coupling bench, the model bench, the sequencer testbenches |
-| signoff/ | The sign-off configurations (gibmix, core, lo_buffer, bias, follower), their limits (those of gibmix and core locked) and the pending list |
-| tests/ | Tests of the wake-up measurement, the twin-coupling bench and the fitting code, and the planted faults |
+| benches/ | The ngspice testbenches, the wake-up measurement, the twin-coupling bench, the model bench, the sequencer testbenches, and the I/Q testbenches with the image-rejection and I/Q wake-up measurements |
+| signoff/ | The sign-off configurations (gibmix, core, lo_buffer, bias, follower, gibmix_iq), their limits (those of gibmix and core locked) and the pending list |
+| tests/ | Tests of the wake-up measurement, the twin-coupling bench, the fitting code and the image-rejection measurement, and the planted faults |
 | doc/ | The datasheet and its plots, the design review table, the design failures, the crossing corners and the pictures of the core and the floorplan |
