@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wake import MeasurementError, Trace, read_record  # noqa: E402
+from wake import MeasurementError, Trace, data_path, read_record  # noqa: E402
 
 CHANNELS = ("bbi", "bbq")
 MIN_WINDOW_ROWS = 64
@@ -31,15 +31,6 @@ def parse_arguments(argv):
         if not math.isfinite(getattr(arguments, name)):
             parser.error(f"--{name.replace('_', '-')} must be a finite number")
     return arguments
-
-
-def data_path(arguments):
-    if arguments.file:
-        return arguments.file
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("no data file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "iq.dat")
 
 
 def available_amplitude(dbm):
@@ -144,7 +135,7 @@ def report(result):
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        record = read_record(data_path(arguments), CHANNELS)
+        record = read_record(data_path(arguments, "iq.dat"), CHANNELS)
         result = measure(
             record, arguments.lo_frequency, arguments.offset_start, arguments.offset_periods,
             arguments.if_start, arguments.if_frequency, arguments.rf_dbm,

@@ -38,15 +38,6 @@ def parse_arguments(argv):
     return arguments
 
 
-def data_path(arguments):
-    if arguments.file:
-        return arguments.file
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("no data file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "iq_wakeup.dat")
-
-
 def measure(record, vdd, period, band, final_window, if_start, if_frequency):
     times = record["time"]
     threshold = vdd / 2
@@ -106,36 +97,13 @@ def measure(record, vdd, period, band, final_window, if_start, if_frequency):
 
 
 def report(result):
-    lines = []
-
-    def figure(name, value):
-        lines.append(f"{name} = {value:.6g}")
-
-    ready_ns = result["ready"] * 1e9
-    figure("ready_ns", ready_ns)
-    for name, moment in result["settled"].items():
-        figure(f"settle_{name}_ns", moment * 1e9)
-
-    latest = max(result["settled"], key=result["settled"].get)
-    settle_ns = result["settled"][latest] * 1e9
-    margin_ns = ready_ns - settle_ns
-    figure("settle_ns", settle_ns)
-    figure("settle_bias_ns", settle_ns - result["bias_enable"] * 1e9)
-    figure("ready_margin_ns", margin_ns)
-    figure("q_lead_deg", result["lead"])
-
-    # withhold the figure so that the row fails when a signal settles after READY
-    if margin_ns >= 0:
-        figure("wake_ns", max(ready_ns, settle_ns))
-    else:
-        lines.append(f"wake_ns not given: {latest} settles {-margin_ns:.6g} ns after READY")
-    return lines
+    return wake.settling_report(result) + [wake.figure_line("q_lead_deg", result["lead"])]
 
 
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        record = wake.read_record(data_path(arguments), LOGIC + SETTLING + CHANNELS)
+        record = wake.read_record(wake.data_path(arguments, "iq_wakeup.dat"), LOGIC + SETTLING + CHANNELS)
         result = measure(
             record, arguments.vdd, arguments.lo_period, arguments.band, arguments.final_window,
             arguments.if_start, arguments.if_frequency,

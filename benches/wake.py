@@ -34,13 +34,13 @@ def parse_arguments(argv):
     return arguments
 
 
-def data_path(arguments):
+def data_path(arguments, name="wakeup.dat"):
     if arguments.file:
         return arguments.file
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("no data file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "wakeup.dat")
+    return os.path.join(folder, name)
 
 
 def read_record(path, needed):
@@ -218,11 +218,15 @@ def measure(record, vdd, period, band, final_window):
     }
 
 
-def report(result):
+def figure_line(name, value):
+    return f"{name} = {value:.6g}"
+
+
+def settling_report(result):
     lines = []
 
     def figure(name, value):
-        lines.append(f"{name} = {value:.6g}")
+        lines.append(figure_line(name, value))
 
     ready_ns = result["ready"] * 1e9
     figure("ready_ns", ready_ns)
@@ -241,9 +245,11 @@ def report(result):
         figure("wake_ns", max(ready_ns, settle_ns))
     else:
         lines.append(f"wake_ns not given: {latest} settles {-margin_ns:.6g} ns after READY")
-
-    figure("quad_step_mv", result["quad_step"] * 1e3)
     return lines
+
+
+def report(result):
+    return settling_report(result) + [figure_line("quad_step_mv", result["quad_step"] * 1e3)]
 
 
 def main(argv=None):

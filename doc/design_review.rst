@@ -605,8 +605,8 @@ bias and the schematics of ``lo_div2`` and ``lo_drive``.
        from the I latch's own tail once its load drop passes 0.12 V,
        since a pulse at EN_BIAS decays long before the tails conduct
        (``doc/failures.rst``, Start-up pulse at the EN_BIAS rise). The
-       README's CPU table gives one ``iq_conversion`` run at tt with and
-       without it (59.1 s and 58.2 s, at the 5 ps step of the first cut).
+       README's CPU table gives one ``iq_conversion`` deck at tt with and
+       without it, on one thread: 30.5 s and 30.1 s.
      - covered
    * - R41
      - The latch outputs swing by their own current and load whatever the
