@@ -112,8 +112,7 @@ rows gate nothing: the balanced-point noise figure, missed at three corners
 after four recorded attempts on the quad (`doc/failures.rst`, Balanced-point
 noise figure over its stretch limit). The crossing corners were not rerun after the LO buffer,
 the bias tree and the followers were drawn. Those of the drawn core are recorded in
-`doc/crossings.rst`, where every figure is met. The crossing corners were
-not run on the I/Q mode.
+`doc/crossings.rst`, where every figure is met.
 
 ## Model
 
@@ -294,11 +293,21 @@ second clock period, since the first starts from the operating point and
 reads 1.5% high. Together they took 148 s and 50 s of CPU before, on the
 same machine.
 
-The whole of `.ci/run` took 20 min 52 s of wall time and 7,596 s of CPU on
-8 cores on a clean clone of the commit that assembled the model from block
-runs and added the two-tone run, the averaged noise figure and the model
-fault, of which the seven fault runs took 581 s and `signoff/gibmix.toml`'s
-benches 497 s. On the commit that drew the LO buffer, the bias tree and the
+The whole of `.ci/run` took 26 min 49 s of wall time and 11,527 s of CPU
+on 8 cores on a clean clone of the commit that added the I/Q mode, with an
+empty HOME. `signoff/gibmix_iq.toml` runs beside the four block
+configurations and then beside `signoff/gibmix.toml`, on all eight cores
+each, so the machine holds up to 16 runs at once: its benches took 1,249 s
+of wall time and its fault 24 s, and `signoff/gibmix.toml`'s benches 812 s
+and its seven fault runs 544 s. The I/Q mode's CPU is in its own section.
+Its 30 mismatch samples at ss_cold (1,278 s of CPU) would add about 3
+minutes at the 7.2 cores that CI keeps busy, to about 30 minutes, so they
+run in `make iq-mismatch-cold` instead, whose figures the I/Q results
+give. Before the
+I/Q mode, on the commit that assembled the model from block runs and added
+the two-tone run, the averaged noise figure and the model fault, CI took
+20 min 52 s and 7,596 s of CPU, of which the seven fault runs took 581 s
+and `signoff/gibmix.toml`'s benches 497 s. On the commit that drew the LO buffer, the bias tree and the
 followers it took 18 min 17 s and 5,228 s of CPU, and before the drawing
 7 min 9 s and 1,963 s. The CPU of the twotone, noise, logic and flow rows
 above was measured with other runs on the machine.
@@ -582,9 +591,11 @@ inverts I and Q together. The clock pairs are AC-coupled from the
 pre-stage, with their common mode from a tap of its load, so that pre-stage
 offset does not reach the I/Q spacing. `lo_drive` (xschem, two instances) is
 the CML output stage of `lo_buffer` with the tail steered into a dummy pair
-while EN_LO is low and the AC coupling to the quad gates, preceded by a
-1.5 mA limiting pre-stage and followed by a switch that opens the input
-pair's sources while EN_LO is low. The plan had no pre-stage there: the
+while EN_LO is low and the AC coupling to the quad gates, with a 1.5 mA
+limiting pre-stage in front of its input pair and a switch between that
+pair's sources and the tail, which opens while EN_LO is low because the
+pre-stage holds the pair's gates nearly as high as the dummy gates. The
+plan had no pre-stage there: the
 latch swings only 0.35 to 0.46 V, which does not switch the output pair
 fully, and the quad-drive margin read -1.70 dB at ss_hot without it
 (`doc/failures.rst`). `iqcore`, `gibmix_iq_core` and `gibmix_iq` are
@@ -601,6 +612,10 @@ conversion benches fire it at time zero. The wakeup bench fires it once the
 I latch's tail has started to conduct, since a pulse at the EN_BIAS rise
 dies away before the tails have current.
 
+The datasheet covers `gibmix` alone. The I/Q mode's model and datasheet
+section come once its new blocks are drawn, and the crossing corners were
+not run on it.
+
 ### Results
 
 Figures from `signoff run signoff/gibmix_iq.toml` in `.ci/run` on a clean
@@ -608,8 +623,9 @@ clone, at the four corners of `gibmix`. `balun`, `gilbert`, `loads`,
 `follower` and `bias` are simulated from their own extractions, `lo_div2`
 and `lo_drive` from their schematics (not drawn yet), so signoff's table
 marks every row as on the schematic. The mismatch rows take 30 fixed-seed
-samples at tt. Those at ss_cold were run by `make iq-mismatch-cold`, outside
-CI, to keep CI within 30 minutes.
+samples at tt. Those at ss_cold were run once by `make iq-mismatch-cold`
+on the same circuits, outside CI, to keep CI within 30 minutes (its
+`spec/values.csv` in `build/signoff/iq_mismatch_cold`).
 
 | Row | Figure | Limit | At tt | Worst | Where |
 |---|---|---|---|---|---|
