@@ -295,11 +295,13 @@ same machine.
 
 The whole of `.ci/run` took 26 min 49 s of wall time and 11,527 s of CPU
 on 8 cores on a clean clone of the commit that added the I/Q mode, with an
-empty HOME. `signoff/gibmix_iq.toml` runs beside the four block
+empty HOME, and 29 min 5 s and 12,434 s on a clean clone of the README
+commit after it, so it keeps only about a minute in hand. `signoff/gibmix_iq.toml` runs beside the four block
 configurations and then beside `signoff/gibmix.toml`, on all eight cores
-each, so the machine holds up to 16 runs at once: its benches took 1,249 s
-of wall time and its fault 24 s, and `signoff/gibmix.toml`'s benches 812 s
-and its seven fault runs 544 s. The I/Q mode's CPU is in its own section.
+each, so the machine holds up to 16 runs at once: in the first of those
+runs its benches took 1,249 s of wall time and its fault 24 s, and
+`signoff/gibmix.toml`'s benches 812 s and its seven fault runs 544 s (1,357,
+25, 867 and 642 s in the second). The I/Q mode's CPU is in its own section.
 Its 30 mismatch samples at ss_cold (1,278 s of CPU) would add about 3
 minutes at the 7.2 cores that CI keeps busy, to about 30 minutes, so they
 run in `make iq-mismatch-cold` instead, whose figures the I/Q results
