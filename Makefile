@@ -108,10 +108,13 @@ crossings: all
 
 # everything CI runs: the I/Q mode beside the four drawn blocks (two cores
 # each), then the whole macro beside what is left of the I/Q mode
+# The I/Q mode takes six cores, so the machine holds at most 14 runs at once.
+# With 21 (five more runs by hand) the wakeup bench of gibmix passed its
+# 12 minute time-out.
 check: all test
 	mkdir -p build/logs
 	rm -f build/logs/*.status
-	(signoff run signoff/gibmix_iq.toml > build/logs/gibmix_iq.log 2>&1; \
+	(signoff run -j 6 signoff/gibmix_iq.toml > build/logs/gibmix_iq.log 2>&1; \
 	 echo $$? > build/logs/gibmix_iq.status) & \
 	for config in $(CONFIGS); do \
 	  (signoff run -j 2 signoff/$$config.toml > build/logs/$$config.log 2>&1; \
