@@ -652,3 +652,15 @@ instead of W 300 (3.5 mA) and its loads RLP and RLN are L 0.68 instead of
 reads 27.24 mA at tt with a gain of 16.75 dB (16.88 dB before), and the
 drive margin -0.08 dB at tt and -0.31 dB at ss_hot. The EN_LO hand-over
 moves the tail by -0.43%, +0.01% and -0.91% at tt, ss_hot and ss_cold.
+
+Wakeup bench timed out beside the I/Q mode
+------------------------------------------
+
+``make check`` first ran ``signoff/gibmix_iq.toml`` on all eight cores
+beside the four block configurations and then beside
+``signoff/gibmix.toml``, also on eight, so the machine held up to 16 runs.
+Two clean-clone runs passed that way (26 min 49 s and 29 min 5 s). In a
+third, five more simulations started by hand ran for two minutes beside it,
+and two of the four wakeup runs of ``gibmix`` (250 s of CPU each alone)
+passed their 12 minute time-out, which failed ``gibmix`` with an error. The
+I/Q configuration now takes six cores, so at most 14 runs share the eight.

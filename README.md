@@ -293,20 +293,22 @@ second clock period, since the first starts from the operating point and
 reads 1.5% high. Together they took 148 s and 50 s of CPU before, on the
 same machine.
 
-The whole of `.ci/run` took 26 min 49 s of wall time and 11,527 s of CPU
-on 8 cores on a clean clone of the commit that added the I/Q mode, with an
-empty HOME, and 29 min 5 s and 12,434 s on a clean clone of the README
-commit after it, so it keeps only about a minute in hand. `signoff/gibmix_iq.toml` runs beside the four block
-configurations and then beside `signoff/gibmix.toml`, on all eight cores
-each, so the machine holds up to 16 runs at once: in the first of those
-runs its benches took 1,249 s of wall time and its fault 24 s, and
-`signoff/gibmix.toml`'s benches 812 s and its seven fault runs 544 s (1,357,
-25, 867 and 642 s in the second). The I/Q mode's CPU is in its own section.
+The whole of `.ci/run` took 28 min 55 s of wall time and 12,815 s of CPU
+on 8 cores on a clean clone of the commit that put the I/Q mode on six
+cores, with an empty HOME, so it
+keeps only about a minute in hand. `signoff/gibmix_iq.toml` runs on six
+cores beside the four block configurations and then beside
+`signoff/gibmix.toml` on eight, so the machine holds at most 14 runs at
+once. Its benches took 1,488 s of wall time and its fault 26 s, and
+`signoff/gibmix.toml`'s benches 855 s and its seven fault runs 644 s. With
+the I/Q mode on eight cores as well, two earlier clean-clone runs took
+26 min 49 s and 29 min 5 s, and a third, with five more simulations on the
+machine for two minutes, timed out the wakeup bench of `gibmix`
+(`doc/failures.rst`). The I/Q mode's CPU is in its own section.
 Its 30 mismatch samples at ss_cold (1,278 s of CPU) would add about 3
-minutes at the 7.2 cores that CI keeps busy, to about 30 minutes, so they
-run in `make iq-mismatch-cold` instead, whose figures the I/Q results
-give. Before the
-I/Q mode, on the commit that assembled the model from block runs and added
+minutes at the 7.4 cores that CI keeps busy, past 30 minutes, so they run
+in `make iq-mismatch-cold` instead, whose figures the I/Q results give.
+Before the I/Q mode, on the commit that assembled the model from block runs and added
 the two-tone run, the averaged noise figure and the model fault, CI took
 20 min 52 s and 7,596 s of CPU, of which the seven fault runs took 581 s
 and `signoff/gibmix.toml`'s benches 497 s. On the commit that drew the LO buffer, the bias tree and the
