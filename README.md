@@ -653,9 +653,11 @@ on the same circuits, outside CI, to keep CI within 30 minutes (its
 
 The worst mismatch sample at tt is sample 12 at 36.82 dB (30 samples from
 36.82 to 73.21 dB). Each channel's gain is 1.9 dB under that of `gibmix` at
-tt (18.63 dB) and 1.7 dB under it at ss_hot (14.93 dB). At ss_hot on the
+tt (18.63 dB) and 1.7 dB under it at ss_hot (14.93 dB), its conversion_gain row in the same CI run. At ss_hot on the
 schematics the balun's output at the RF tone is 1.31 dB lower than in
-`gibmix`, the load of the second RF pair.
+`gibmix`, the load of the second RF pair (copies of the two conversion decks
+that also print the balun's output, `signoff sim --schematic --corner
+ss_hot`, run once outside CI).
 
 The planted fault `tests/faults/q_latch_crossed.patch` crosses the Q
 latch's outputs into its `lo_drive`. Every device stays in place and Q then
@@ -664,8 +666,9 @@ degrees at the four corners.
 
 ### Supply current
 
-Each block's current at tt from the `iq_wakeup` run over the IF period after
-READY, from its load drop over a replica of its load resistor at the corner
+Each block's current at tt from `signoff sim signoff/gibmix_iq.toml
+iq_wakeup --corner tt` on the final circuits (the same run that CI makes,
+with the leaves extracted), over the IF period after READY, from its load drop over a replica of its load resistor at the corner
 (the followers from VDD_BB), beside the plan's budget:
 
 | Block | Measured | Plan |
