@@ -13,14 +13,18 @@ Features
 
 - Conversion gain of at least 14.9 dB from -40 to 105 C and 1.62 to 1.98 V
   (18.6 dB typical).
-- Input match better than -17.0 dB from 2.3 to 2.5 GHz at every corner, with
-  a 20 nH coil to VSS.
+- Input match better than -10.0 dB from 2.3 to 2.5 GHz over the operating
+  conditions, and better than -17.0 dB at the four signed-off corners, with a
+  20 nH coil to VSS.
 - Double-balanced Gilbert core: LO and RF feedthrough cancel at the baseband
   output, and the offset is within 11.1 mV (mean plus and minus 3 sigma)
   without trim.
 - Limiting LO buffer: the gain moves by less than 0.39 dB when the LO falls
   from 0 to -3 dBm.
-- 15.09 mA active at 1.8 V, 0.42 uA in power-down at 1.98 V and 105 C.
+- 15.09 mA active at 1.8 V, 0.42 uA in power-down at 1.98 V and 105 C with
+  the sequencer's cells simulated without layout capacitance. Nearly all of it
+  is the clock gate switching at 32 MHz, which that capacitance raises, so the
+  figure is a lower estimate.
 - READY 406 ns after the release of PD, at least 176 ns after the last bias
   current has settled.
 - IIP3 of -5.55 dBm or more at every corner (-3.26 dBm typical), from a
@@ -81,7 +85,8 @@ Pins
      - 32 MHz clock, which may run in power-down
    * - PD
      - input
-     - Power-down, active high, asynchronous to CLK
+     - Power-down, active high, asynchronous to CLK. Must be high while VDD
+       ramps up
    * - READY
      - output
      - High once the bias and the LO path have settled
@@ -262,7 +267,8 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - E+S
      - wakeup
    * - Supply current, power-down
-     - CLK and LO running, ff_hot only
+     - CLK and LO running, sequencer cells without layout capacitance,
+       ff_hot only
      -
      -
      - 0.42
@@ -294,6 +300,9 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - E+S
      - wakeup
 
+At fast transistors, 1.98 V and -40 C, inside the operating conditions, the
+worst S11 in band is -10.0 dB (Crossing corners).
+
 In the same run, the ``model`` bench gives the model's conversion gain,
 assembled from runs of the core and of the follower apart, as 14.96 dB at ss_hot, 18.66 dB at tt and 20.79 dB at
 ss_cold. It lies 0.026 to 0.051 dB above the whole core with its follower on
@@ -322,7 +331,14 @@ Power-down and wake-up
 While PD is high the sequencer's registers are cleared, its clock is held
 off by a latch clock gate, EN_BIAS and EN_LO are low, and the bias tree
 turns every mirror off. The supply current is then 0.42 uA at 1.98 V and
-105 C, with CLK and the LO running.
+105 C, with CLK and the LO running and the sequencer's cells simulated
+without layout capacitance. Nearly all of it is the clock gate switching at
+32 MHz, which that capacitance raises, so the figure is a lower estimate.
+
+The sequencer has no power-on reset, so PD must be held high from power-up
+until VDD is within its operating range. With PD low while the supply ramps,
+the registers start in an arbitrary state and READY fails: it can be high at
+once, before the bias has settled, and fall again.
 
 PD is asynchronous to CLK. Its release passes two synchronising registers,
 so EN_BIAS rises on the third gated clock edge after the release. EN_LO

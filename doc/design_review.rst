@@ -563,6 +563,13 @@ cases are below. Figures are from ``signoff sim`` or ``signoff run`` as
        ratio read 0.0502 at ff 1.98 V -40 C and was mended with a fifth
        decoupling MIM unit (0.0439).
      - run once, recorded
+   * - R44
+     - The datasheet omitted that PD must be high while VDD ramps, and
+       stated S11 and the power-down current beyond the conditions of their
+       runs.
+     - claim too strong
+     - The datasheet and README state each condition.
+     - read at review
 
 
 Findings on the plan for the I/Q mode

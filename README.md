@@ -68,6 +68,11 @@ runs on the same netlists. The offset is the mean plus and minus 3 sigma of
 | IIP3 on the model (stretch) | at least -8 | -1.74 | -3.18 | dBm | ss_cold | met, model |
 | DSB noise figure, estimate from .noise, quad at its balanced point (stretch) | at most 14 | 14.45 | 15.89 | dB | ss_hot | missed at tt, ss_hot, ff_hot, extracted blocks |
 
+The power-down supply current of 0.42 uA is with the sequencer's cells
+simulated without layout capacitance. Nearly all of it is the clock gate
+switching at 32 MHz, which that capacitance raises, so the figure is a lower
+estimate.
+
 The noise_figure row is defined at the quad's balanced point, where its
 noise is largest, and that estimate counts the quad's noise at 2.45 GHz in
 the front term as well as at the baseband output. The own stretch row
@@ -210,6 +215,11 @@ unknown outputs with the clock starting low and high. The testbench releases
 PD at 23 phases of the clock, cuts wake-ups with PD, stops the clock for
 12 cycles inside a wake-up and after it, and sends PD pulses of 2 ps to half
 a cycle; in the clean-clone CI run it made 1,250 checks with no failure.
+
+The sequencer has no power-on reset, so PD must be held high from power-up
+until VDD is within its operating range. With PD low while the supply ramps,
+the registers start in an arbitrary state and READY fails: it can be high at
+once, before the bias has settled, and fall again.
 
 The `flow` bench runs `scripts/flow_seq.sh`: the kit's stock OpenROAD flow on
 sky130hd (`flow/config.mk`, `flow/constraint.sdc`) with the slow and fast
