@@ -301,7 +301,9 @@ LO at 0 dBm, and RF powers are available powers from 50 ohm.
      - wakeup
 
 At fast transistors, 1.98 V and -40 C, inside the operating conditions, the
-worst S11 in band is -10.0 dB (Crossing corners).
+worst S11 in band is -10.0 dB (Crossing corners: one run of
+``make crossings`` outside CI, on the extracted ``rfcore`` with the other
+blocks on their schematics).
 
 In the same run, the ``model`` bench gives the model's conversion gain,
 assembled from runs of the core and of the follower apart, as 14.96 dB at ss_hot, 18.66 dB at tt and 20.79 dB at
